@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# Makefile   hensd netlists, benches and tests
+# ----------------------------------------------------------------------------
+
+CELLS    := bias_gen input_stage fvf_integrator iref_dac comparator
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG   := signoff/hensd.toml
+CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
+CORNER   ?= $(CORNERS)
+PYTHON   ?= python3
+
+.PHONY: all netlists typ corners mc test pytest signoff pending clean
+
+all: netlists
+
+# ---- netlists from the schematics -------------------------------------------
+
+netlists: $(NETLISTS)
+
+# Several xschem runs that start in the same second can exit with no netlist
+# unless undo is kept in memory, and a HOME without .xschem fails the same way.
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# ---- benches ---------------------------------------------------------------
+
+typ: netlists
+	signoff sim $(CONFIG) dc3 --corner tt_1v80_27
+
+corners: netlists
+	@for corner in $(CORNER); do \
+	  for bench in dc3 noise fvf_loop power testmode; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+mc: netlists
+	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 8
+
+# ---- tests -----------------------------------------------------------------
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+pending:
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+* noise: input-referred .noise estimate of the continuous-time path
+
+.option num_threads=1
+
+* ----------------------------------------------------------------------------
+* supply, bias, input
+* ----------------------------------------------------------------------------
+vdd     vdd     0       {vdd}
+ibias   ibias   0       0.5u
+vtest   test    0       0
+ebit    bit     0       vdd 0 1
+ebitb   bit_b   0       vdd bit 1
+
+* vin sits at vcm plus vdelta while the operating point is found, then is
+* frozen, so that the noise of vcm is not cancelled by the sensor's bias
+evcm    vbase   0       vcm 0 1
+vdelta  vin     vbase   dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* analog front end
+* ----------------------------------------------------------------------------
+xbias   vdd 0 ibias vpc vgg vcm vref                  bias_gen
+xinput  vdd 0 vin test x                              input_stage
+xfvf    vdd 0 x a a vgg ibias y                       fvf_integrator
+xdac    vdd 0 ibias vpc bit bit_b x                   iref_dac
+cw_x    x       0       30f
+cw_a    a       0       15f
+cw_y    y       0       20f
+
+* y servo, open above a fraction of a hertz
+evref   yset    0       vref 0 1
+lservo  y       yset    1g
+iprobe  0       y       dc 0 ac 0
+
+.control
+  set noaskquit
+
+  foreach state 0 1
+    alter ebit gain = $state
+    alter evcm gain = 1
+
+    * vin for zero mean current into y, M2 at IB + IREF
+    alter vdelta dc = 0
+    op
+    let servo = i(lservo)
+    set servo0 = "$&servo"
+    alter vdelta dc = 0.1
+    op
+    let servo = i(lservo)
+    set servo1 = "$&servo"
+    let delta = 0.1 * $servo0 / ($servo0 - $servo1)
+    set delta = "$&delta"
+    alter vdelta dc = $delta
+    op
+    let vin_frozen = v(vin)
+    set vin_frozen = "$&vin_frozen"
+    alter evcm gain = 0
+    alter vdelta dc = $vin_frozen
+    op
+    let y_v = v(y)
+    let servo_na = 1e9 * i(lservo)
+    echo "dac_state = $state"
+    echo "delta_v = $delta"
+    echo "y_v = $&y_v"
+    echo "servo_na = $&servo_na"
+
+    * integrator output resistance, both mirror sides saturated
+    alter iprobe ac = 1
+    ac lin 1 1 1
+    let ro_y_mohm = real(v(y)) / 1e6
+    echo "ro_y_mohm = $&ro_y_mohm"
+    alter iprobe ac = 0
+
+    noise v(y) vdelta dec 20 20 10k 1
+    let vin_uvrms_state = 1e6 * inoise_total
+    echo "vin_uvrms_state = $&vin_uvrms_state"
+    set outfile = "noise_total_$state"
+    print all > $outfile
+  end
+.endc
+
+.end
