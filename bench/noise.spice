@@ -34,6 +34,8 @@ iprobe  0       y       dc 0 ac 0
 
 .control
   set noaskquit
+  set wr_singlescale
+  set wr_vecnames
 
   foreach state 0 1
     alter ebit gain = $state
@@ -71,11 +73,13 @@ iprobe  0       y       dc 0 ac 0
     echo "ro_y_mohm = $&ro_y_mohm"
     alter iprobe ac = 0
 
-    noise v(y) vdelta dec 20 20 10k 1
-    let vin_uvrms_state = 1e6 * inoise_total
-    echo "vin_uvrms_state = $&vin_uvrms_state"
-    set outfile = "noise_total_$state"
+    * from 10 Hz, so that the post script can integrate from 20 Hz
+    noise v(y) vdelta dec 20 10 10k 1
+    set outfile = "noise_devices_$state"
     print all > $outfile
+    setplot previous
+    set outfile = "noise_spectrum_$state"
+    wrdata $outfile inoise_spectrum onoise_spectrum
   end
 .endc
 

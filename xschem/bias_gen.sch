@@ -82,12 +82,12 @@ C {devices/lab_pin.sym} 2180 -200 0 0 {name=l44 lab=ibias}
 C {devices/lab_pin.sym} 2220 -230 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 2220 -200 0 1 {name=l46 lab=vdd}
 T {unit, 0.25 uA} 2260 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MBR L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MBR L=0.5 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -30 0 1 {name=l47 lab=vref}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l48 lab=vref}
 C {devices/lab_pin.sym} 2220 30 0 1 {name=l49 lab=vrefm}
 C {devices/lab_pin.sym} 2220 0 0 1 {name=l50 lab=vss}
-T {copy of MB} 2260 35 0 0 0.2 0.2 {}
+T {wide, puts vref mid-way in the y window} 2260 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 200 0 0 {name=MAR L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 170 0 1 {name=l51 lab=vrefm}
 C {devices/lab_pin.sym} 2180 200 0 0 {name=l52 lab=vrefm}

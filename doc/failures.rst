@@ -1,0 +1,131 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst   design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+===================
+hensd design notes
+===================
+
+1 Failures and fixes
+====================
+
+Each entry below is a case that did not work on the first try, with its cause
+and the change that fixed it. Figures come from ``signoff sim`` runs of the
+schematic netlists at the corner named.
+
+1.1 Retiming flop caught the comparator's decision pulse
+---------------------------------------------------------
+
+The first whole-modulator run at tt_1v80_27 gave densities of 0.40, 0.97 and
+0.73 for vin at vcm - 0.1 V, vcm and vcm + 0.1 V. The SR latch of the
+comparator pulses q for about 1 ns as both StrongARM outputs start to fall,
+and the comparator clock rose at the same time as the flop clock fell. The
+flop's slave latch had not yet closed, so it copied the pulse and the bit
+toggled with the clock. A sky130_fd_sc_hd__dlygate4sd3_1 now delays the
+comparator clock behind the flop clock, and dc3 reads 0.242, 0.496 and 0.734.
+
+1.2 Repeated time stamps in the written waveform
+------------------------------------------------
+
+The dc3 reader stopped on "time does not increase" with seven digits in
+wrdata, because ngspice takes sub-picosecond steps at clock edges. The decks
+now linearize the saved vectors to a 2 ns grid before writing them.
+
+1.3 pfet_01v8_lvt has no model beyond L = 20 um
+------------------------------------------------
+
+A cascode-bias diode drawn as one pfet_01v8_lvt with L = 30 um stopped ngspice
+with "could not find a valid modelname". The model bins end at 20.2 um. The
+diode is now four W = 1 um, L = 20 um units in series.
+
+1.4 M2 left saturation at the fast hot corner
+---------------------------------------------
+
+With X at a vcm replica of a W = 40 um diode, M2 went into triode at its
+largest current at ff_1v98_85. The M3 to M2 ratio then moved from 3.00 to
+3.10 over the input range, which bends the transfer curve. X was raised by
+shrinking MA to W = 4 um, and the drain of M3 is now held near X by a cascode
+(MC3, gate on vgg), so that M2 and M3 see the same drain voltage. The ratio
+now moves by under 0.3 % at tt_1v80_27 and 1.2 % at ff_1v98_85 over 0.6 of
+full scale.
+
+1.5 Integrator leak
+-------------------
+
+Without the MC3 cascode the resistance at y was 32 MOhm, a leak of one part
+in 160 per clock. With the cascode it is 180 MOhm at tt_1v80_27 and 260 MOhm
+at ff_1v98_85, so the leak stays under one part in 500.
+
+1.6 vref near the top of the y window
+-------------------------------------
+
+With vref taken from a copy of the vgg stack it sat at 1.155 V at
+ss_1v62_m20, where M7 leaves saturation near 1.17 V. The upper diode of the
+vref leg was widened to W = 16 um, L = 0.5 um, and vref is now 0.96 V, 1.08 V
+and 0.82 V at tt, ss and ff.
+
+1.7 Input noise above the limit
+-------------------------------
+
+The specification allows 40 uVrms from 20 Hz to 10 kHz. Three attempts were
+recorded on the noise bench (.noise estimate, schematic).
+
+==========  =================================================  =============  =============
+Attempt     M2 and M3 units                                    tt_1v80_27     ff_1v98_85
+==========  =================================================  =============  =============
+1           nfet_01v8_lvt W = 2 um, L = 20 um                   79 uVrms       not run
+2           nfet_01v8_lvt W = 1 um, L = 20 um                   90 uVrms       104 uVrms
+3           two W = 1 um, L = 20 um in series, MC3 cascode      68.6 uVrms     82 uVrms
+==========  =================================================  =============  =============
+
+M3 carries 57 % of the input noise power in attempt 3, M2 19 % and M7 12 %.
+The 3:1 mirror multiplies the current noise of M3 and M7 by three at the
+input, and a single nfet_01v8_lvt at 0.5 uA makes about 48 pA over the band
+at best, which alone refers to 58 uVrms through 400 kOhm. Larger gate area
+for flicker noise loads node A and slows the FVF, and a larger overdrive for
+thermal noise closes the window in which X keeps M1 and M2 saturated at the
+fast hot corner. The row stays open.
+
+1.8 Comparator hysteresis from the latch load
+---------------------------------------------
+
+With the StrongARM outputs on pin A of the nand2 cells, 8 of 42 decisions at
++/-1 mV were wrong at tt_1v80_27. Pin A drives the top of the NMOS stack, so
+the load on each latch node depended on the state held. The outputs now go to
+pin B, and no decision is wrong.
+
+1.9 Simulator tolerance in the comparator bench
+-----------------------------------------------
+
+At the default reltol of 1e-3 and a 2 ns step limit, some 1 mV decisions came
+out wrong on a correct circuit, and which ones moved with the step. The bench
+runs at reltol = 1e-5, which matches 1e-6 with a 0.5 ns step.
+
+1.10 Transmission gate flatness
+-------------------------------
+
+A W = 2 um input NMOS gave about 7 kOhm at vin = 0.7 V at ss_1v62_m20, and the
+input resistance moved by 1.7 % over the input range. The gate NMOS is now
+W = 8 um and the change is 0.29 %. The gate PMOS is pfet_01v8_lvt with
+L = 0.35 um, since that device has no model at 0.15 um.
+
+1.11 DAC leakage read gmin
+--------------------------
+
+The DAC leakage first read 1.2 pA to 1.7 pA at every corner and rose with x
+by exactly 1e-12 S, which is the default gmin. The DAC and input benches set
+gmin = 1e-15.
+
+1.12 Noise sweep that stopped short of the band
+-----------------------------------------------
+
+A sweep of 20 points a decade from 20 Hz ends at 8.9 kHz, so a 400 kOhm
+resistor read 7.7 uVrms instead of 8.1 uVrms. The noise bench sweeps from
+10 Hz to 10 kHz and integrates from 20 Hz in Python, which fails if the band
+is not covered.
+
+1.13 Dump node above X
+----------------------
+
+A dump diode of W = 4 um, L = 1 um sat at 0.47 V with 1 uA at tt_1v80_27,
+above the middle of the range of X. W = 16 um gives 0.41 V.
