@@ -1,4 +1,7 @@
-* fvf_loop: FVF local-loop gain by Tian's probe between a_drive and a_gate
+hensd FVF loop testbench
+* ----------------------------------------------------------------------------
+* fvf_loop.spice   FVF local-loop phase margin by Tian probe
+* ----------------------------------------------------------------------------
 
 .option num_threads=1
 

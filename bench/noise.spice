@@ -1,4 +1,7 @@
-* noise: input-referred .noise estimate of the continuous-time path
+hensd noise testbench
+* ----------------------------------------------------------------------------
+* noise.spice   input-referred noise of the continuous-time path
+* ----------------------------------------------------------------------------
 
 .option num_threads=1
 

@@ -22,6 +22,8 @@ CLOCK_START = 8e-6
 EDGE        = 2e-9
 FULL_SCALE  = IDEAL_SPAN / 2
 
+UNIT_VDSAT    = "@m.xdut.xbias.xmpd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
+
 TESTMODE_PLAN = WindowPlan(discard_first=64, discard_later=0, counted=256, levels=1)
 POWER_PLAN    = WindowPlan(discard_first=64, discard_later=0, counted=64, levels=1)
 
@@ -53,15 +55,29 @@ def deck(deltas, plan, header, netlist, root, supply, test=False, measure_power=
     vdd = "{vdd}"
     test_level = vdd if test else "0"
     power = ""
+    saves = ""
     if measure_power:
         first = CLOCK_START + plan.discard_first * PERIOD
         last = first + plan.counted * PERIOD
+        window = f"from={first:.9g} to={last:.9g}"
+        saves = f" {UNIT_VDSAT} v(xdut.a) v(xdut.y) v(xdut.xdac.source) v(xdut.vgg) v(xdut.vref)"
         power = f"""
-meas tran supply_current avg i(vsupply) from={first:.9g} to={last:.9g}
+meas tran supply_current avg i(vsupply) {window}
 let supply_uw = -1e6 * {supply:.6g} * supply_current
 echo "supply_uw = $&supply_uw"
-meas tran ibias_v avg v(ibias) from={first:.9g} to={last:.9g}
+meas tran ibias_v avg v(ibias) {window}
 echo "ibias_v = $&ibias_v"
+
+* bias family headroom: every PMOS of it shares the ibias diode's Vdsat
+meas tran unit_vdsat avg {UNIT_VDSAT} {window}
+meas tran a_high max v(xdut.a) {window}
+meas tran y_high max v(xdut.y) {window}
+meas tran dac_high max v(xdut.xdac.source) {window}
+meas tran vgg_high max v(xdut.vgg) {window}
+meas tran vref_high max v(xdut.vref) {window}
+compose highest values $&a_high $&y_high $&dac_high $&vgg_high $&vref_high
+let bias_margin_v = {supply:.6g} - vecmax(highest) - abs(unit_vdsat)
+echo "bias_margin_v = $&bias_margin_v"
 """
     return f"""* hensd whole modulator, {plan.levels} levels of {plan.counted} clocks
 
@@ -93,7 +109,7 @@ cload   bit     0       10f
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(bit) v(vcm) v(ibias) i(vsupply)
+save v(clk) v(bit) v(vcm) v(ibias) i(vsupply){saves}
 tran 2n {stop:.9g} 0 10n
 {power}
 * a uniform 2 ns grid keeps the written time strictly increasing
@@ -187,7 +203,7 @@ def power():
     root = Path.cwd().resolve()
     waves, log = simulate(deck([0.0], POWER_PLAN, header, netlist, root, vdd, measure_power=True), workdir)
     figures = printed_figures(log)
-    for name in ("supply_uw", "ibias_v"):
+    for name in ("supply_uw", "ibias_v", "bias_margin_v"):
         if name not in figures:
             raise MeasurementError(f"the power deck printed no {name}")
         report(name, figures[name])

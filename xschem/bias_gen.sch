@@ -82,19 +82,28 @@ C {devices/lab_pin.sym} 2180 -200 0 0 {name=l44 lab=ibias}
 C {devices/lab_pin.sym} 2220 -230 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 2220 -200 0 1 {name=l46 lab=vdd}
 T {unit, 0.25 uA} 2260 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MBR L=0.5 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -30 0 1 {name=l47 lab=vref}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l48 lab=vref}
-C {devices/lab_pin.sym} 2220 30 0 1 {name=l49 lab=vrefm}
-C {devices/lab_pin.sym} 2220 0 0 1 {name=l50 lab=vss}
-T {wide, puts vref mid-way in the y window} 2260 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 200 0 0 {name=MAR L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2220 170 0 1 {name=l51 lab=vrefm}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l52 lab=vrefm}
-C {devices/lab_pin.sym} 2220 230 0 1 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 2220 200 0 1 {name=l54 lab=vss}
-T {copy of MA, so vref follows X} 2260 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 -100 0 0 {name=RREF1 W=0.35 L=530 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 -130 0 1 {name=l47 lab=vref}
+C {devices/lab_pin.sym} 2200 -70 0 1 {name=l48 lab=vref1}
+C {devices/lab_pin.sym} 2180 -100 0 0 {name=l49 lab=vss}
+T {about 1.6 MOhm in all: vref = vcm + 0.4 V, less where R runs low at ss} 2230 -65 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 100 0 0 {name=RREF2 W=0.35 L=530 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 70 0 1 {name=l50 lab=vref1}
+C {devices/lab_pin.sym} 2200 130 0 1 {name=l51 lab=vref2}
+C {devices/lab_pin.sym} 2180 100 0 0 {name=l52 lab=vss}
+T {segment} 2230 135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 300 0 0 {name=RREF3 W=0.35 L=530 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 270 0 1 {name=l53 lab=vref2}
+C {devices/lab_pin.sym} 2200 330 0 1 {name=l54 lab=vrefm}
+C {devices/lab_pin.sym} 2180 300 0 0 {name=l55 lab=vss}
+T {segment} 2230 335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 600 0 0 {name=MAR L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 570 0 1 {name=l56 lab=vrefm}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l57 lab=vrefm}
+C {devices/lab_pin.sym} 2220 630 0 1 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 2220 600 0 1 {name=l59 lab=vss}
+T {copy of MA, so vref follows X} 2260 635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CREF model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -30 0 1 {name=l55 lab=vref}
-C {devices/lab_pin.sym} 2400 30 0 1 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 2400 -30 0 1 {name=l60 lab=vref}
+C {devices/lab_pin.sym} 2400 30 0 1 {name=l61 lab=vss}
 T {holds vref against comparator kickback} 2430 35 0 0 0.2 0.2 {}
