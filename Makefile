@@ -27,12 +27,14 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # ---- benches ---------------------------------------------------------------
 
 typ: netlists
-	signoff sim $(CONFIG) dc3 --corner tt_1v80_27
+	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 0
+
+BENCHES := dc3 noise fvf_loop power testmode comparator_tran iref_dac_tran input_stage_dc
 
 corners: netlists
 	@for corner in $(CORNER); do \
-	  for bench in dc3 noise fvf_loop power testmode; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
 

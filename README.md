@@ -68,16 +68,21 @@ from the schematic netlists (no block is drawn yet), from
 `signoff sim signoff/hensd.toml BENCH --corner NAME --samples 0` runs on
 2026-12-22, and noise is a .noise estimate of the continuous-time path.
 
-| Figure                                    | tt_1v80_27 | ss_1v62_m20 | ff_1v98_85 | Limit        | Bench      |
-|-------------------------------------------|------------|-------------|------------|--------------|------------|
-| Densities at vcm - 0.1, vcm, vcm + 0.1 V  | 0.242, 0.496, 0.734 | 0.230, 0.488, 0.789 | 0.266, 0.484, 0.691 | | dc3 |
-| Density error against 0.5 + (vin - vcm)/0.4 V | 0.016  | 0.039       | 0.059      | 0.05 typ, 0.1 | dc3       |
-| Three-level deviation                     | 0.0052     | 0.0143      | 0.0039     | 0.02 (extracted core) | dc3 |
-| Five-level deviation, 512 clocks          | 0.0041     | not run     | not run    | 0.01 typ     | linearity  |
-| Input noise, 20 Hz to 10 kHz              | 68.6 uVrms | not run     | 82 uVrms   | 40 uVrms     | noise      |
-| FVF phase margin, worst of three currents | 77.3 deg   | 78.4 deg    | 75.5 deg   | 45 deg (extracted core) | fvf_loop |
-| Supply power, test low                    | 7.46 uW    | not run     | not run    | 12 uW typ    | power      |
-| Test-mode count of 256                    | 192        | not run     | not run    | model +/- 6  | testmode   |
+| Figure                                        | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                   | Bench     |
+|-----------------------------------------------|---------------------|---------------------|---------------------|-------------------------|-----------|
+| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V    | 0.234, 0.477, 0.742 | 0.180, 0.480, 0.781 | 0.273, 0.484, 0.695 |                         | dc3       |
+| Density error against 0.5 + (vin - vcm)/0.4 V | 0.023               | 0.070               | 0.055               | 0.05 at tt, 0.1         | dc3       |
+| Three-level deviation, 256 clocks             | 0.0078              | 0.0000              | 0.0000              | 0.02 (extracted core)   | dc3       |
+| Five-level deviation, 512 clocks              | 0.0043              | not run             | not run             | 0.01 at tt              | linearity |
+| Input noise, 20 Hz to 10 kHz, .noise estimate | 68.7 uVrms          | 58.2 uVrms          | 79.5 uVrms          | 40 uVrms                | noise     |
+| FVF phase margin, worst of three M2 currents  | 77.3 deg            | 78.4 deg            | 75.5 deg            | 45 deg (extracted core) | fvf_loop  |
+| Supply power, test low                        | 7.48 uW             | 6.64 uW             | 8.66 uW             | 12 uW at tt             | power     |
+| Bias-family headroom beyond Vdsat             | 0.18 V              | 0.13 V              | 0.20 V              |                         | power     |
+| Test-mode count of 256                        | 189                 | 177                 | 198                 | model +/- 6             | testmode  |
+
+The density error over eight fixed-seed mismatch samples at tt_1v80_27 was at
+most 0.043 in `signoff run` (limit 0.1). The comparator, DAC and input stage
+have benches of their own, listed in signoff/hensd.toml.
 
 The noise row is not met, and doc/failures.rst gives the three recorded
 attempts. The model, the test controller, the drawn core and the datasheet
