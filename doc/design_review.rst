@@ -9,9 +9,9 @@ hensd design review
 1 Findings
 ==========
 
-The plan was reviewed before any circuit was designed, by reviewers who saw
-only the requirements and the plan, and was fixed as listed. A later reading
-of the plan added R12. The table gives each failing case, its severity, the
+The plan was reviewed before any circuit was designed, from the requirements
+and the plan alone, and was fixed as listed. A later reading of the plan
+added R12. The table gives each failing case, its severity, the
 fix, the run that covers it and its status. Runs are ``signoff sim`` or
 ``signoff run`` of signoff/hensd.toml on the schematic netlists.
 
@@ -90,7 +90,7 @@ fix, the run that covers it and its status. Runs are ``signoff sim`` or
        two counts, most of the 0.01 agreement limit.
      - major
      - Model windows start from the transistor run's state, with parameters
-       from the same session and netlist.
+       from the same ngspice run and netlist.
      - dc3.model_error
      - model not built yet
    * - R10

@@ -86,6 +86,13 @@ for flicker noise loads node A and slows the FVF, and a larger overdrive for
 thermal noise closes the window in which X keeps M1 and M2 saturated at the
 fast hot corner. The row stays open.
 
+The prepared remedy, which scales the front end by 4/3 (R 300 kOhm, every
+current 4/3, C 2.7 pF), lowers every current-noise term by the square root of
+4/3, about 13 %. From 79.5 uVrms at ff_1v98_85 it would reach about 69 uVrms,
+so it was not built. Closing the row needs a change that the plan does not
+hold, such as a lower mirror ratio or a larger reference current at a higher
+supply power.
+
 1.8 Comparator hysteresis from the latch load
 ---------------------------------------------
 

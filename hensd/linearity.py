@@ -59,24 +59,24 @@ def density_error(vin, density, vcm, span=IDEAL_SPAN):
 
 
 def largest_difference(measured, reference):
-    measured = np.asarray(measured, dtype=float)
-    reference = np.asarray(reference, dtype=float)
-    if measured.ndim != 1 or measured.size == 0 or measured.shape != reference.shape:
-        raise MeasurementError("measured and reference must be non-empty 1-D arrays of one length")
-    if not (np.isfinite(measured).all() and np.isfinite(reference).all()):
-        raise MeasurementError("measured or reference holds a non-finite value")
+    measured, reference = _pair(measured, reference, "measured", "reference")
     return float(np.max(np.abs(measured - reference)))
 
 
 # ---- checks ----------------------------------------------------------------
 
+def _pair(first, second, first_name, second_name):
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.size == 0 or second.shape != first.shape:
+        raise MeasurementError(f"{first_name} and {second_name} must be non-empty 1-D arrays of one length")
+    if not (np.isfinite(first).all() and np.isfinite(second).all()):
+        raise MeasurementError(f"{first_name} or {second_name} holds a non-finite value")
+    return first, second
+
+
 def _levels(vin, density):
-    vin = np.asarray(vin, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if vin.ndim != 1 or vin.size == 0 or density.shape != vin.shape:
-        raise MeasurementError("vin and density must be non-empty 1-D arrays of one length")
-    if not (np.isfinite(vin).all() and np.isfinite(density).all()):
-        raise MeasurementError("vin or density holds a non-finite value")
+    vin, density = _pair(vin, density, "vin", "density")
     if ((density < 0) | (density > 1)).any():
         raise MeasurementError("a density lies outside 0 to 1")
     return vin, density

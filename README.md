@@ -81,7 +81,7 @@ from the schematic netlists (no block is drawn yet), from
 | Test-mode count of 256                        | 189                 | 177                 | 198                 | model +/- 6             | testmode  |
 
 The density error over eight fixed-seed mismatch samples at tt_1v80_27 was at
-most 0.043 in `signoff run` (limit 0.1). The comparator, DAC and input stage
+most 0.039 in the `signoff run` of `.ci/run` on a clean clone (limit 0.1). The comparator, DAC and input stage
 have benches of their own, listed in signoff/hensd.toml.
 
 The noise row is not met, and doc/failures.rst gives the three recorded
