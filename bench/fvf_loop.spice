@@ -43,6 +43,7 @@ iprobec 0       ac_drive dc 0 ac 1
 
 .control
   set noaskquit
+  save v(av_drive) v(av_gate) i(vprobec) i(vssv)
 
   * smallest, mean and largest M2 current, as bit level and vin - vcm
   set bits   = ( 1 1 0 )
