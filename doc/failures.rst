@@ -53,16 +53,21 @@ full scale.
 -------------------
 
 Without the MC3 cascode the resistance at y was 32 MOhm, a leak of one part
-in 160 per clock. With the cascode it is 180 MOhm at tt_1v80_27 and 260 MOhm
-at ff_1v98_85, so the leak stays under one part in 500.
+in 160 per clock. With the cascode it is 249 MOhm, 201 MOhm and 255 MOhm at
+tt, ss and ff, so the leak stays under one part in 500. The noise bench fails
+when this resistance falls under 100 MOhm.
 
 1.6 vref near the top of the y window
 -------------------------------------
 
 With vref taken from a copy of the vgg stack it sat at 1.155 V at
-ss_1v62_m20, where M7 leaves saturation near 1.17 V. The upper diode of the
-vref leg was widened to W = 16 um, L = 0.5 um, and vref is now 0.96 V, 1.08 V
-and 0.82 V at tt, ss and ff.
+ss_1v62_m20, where M7 leaves saturation near 1.17 V. Widening the upper diode
+of the vref leg to W = 16 um, L = 0.5 um gave 0.96 V, 1.08 V and 0.82 V at tt,
+ss and ff, but the diode's threshold still rose at the cold corner, and the
+noise bench read 72.7 MOhm at y at ss_1v62_m20 with M7 near triode. The diode
+was replaced by 1.6 MOhm of res_high_po above a copy of MA, so vref = vcm plus
+0.25 uA times R, which runs low where R does at ss. vref is now 0.91 V,
+0.88 V and 0.95 V at tt, ss and ff.
 
 1.7 Input noise above the limit
 -------------------------------

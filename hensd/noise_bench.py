@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .errors import MeasurementError
 from .noise import integrate_noise, worst_state
-from .waveform import read_wrdata
+from .waveform import printed_values, read_wrdata
 
 STATES     = ("0", "1")
 STATE_NAME = {"0": "dac_into_x", "1": "dac_into_dump"}
@@ -46,20 +46,11 @@ def device_label(name):
     return ".".join(part[1:] if part.startswith("x") else part for part in parts)
 
 
-def printed_values(log_text, name):
-    values = []
-    for line in log_text.splitlines():
-        key, sep, value = line.partition(" = ")
-        if sep and key.strip() == name:
-            values.append(float(value))
-    return values
-
-
 def run(folder):
     folder = Path(folder)
     log = (folder / "run.log").read_text()
 
-    ro = printed_values(log, "ro_y_mohm")
+    ro = printed_values(log).get("ro_y_mohm", [])
     if len(ro) != len(STATES):
         raise MeasurementError(f"expected {len(STATES)} ro_y_mohm lines in run.log, found {len(ro)}")
     if min(ro) < RO_MIN_MOHM:

@@ -13,7 +13,7 @@ import numpy as np
 from .bitstream import DC3_PLAN, LINEARITY_PLAN, WindowPlan, clocks_needed, level_densities, sample_bits
 from .errors import MeasurementError
 from .linearity import IDEAL_SPAN, density_error, fit_line
-from .waveform import read_wrdata
+from .waveform import printed_values, read_wrdata
 
 CLOCK_HZ    = 2.56e6
 PERIOD      = 1.0 / CLOCK_HZ
@@ -139,16 +139,6 @@ def simulate(text, workdir):
     return read_wrdata(workdir / "bits.txt", names=("v(clk)", "v(bit)", "v(vcm)")), result.stdout
 
 
-def printed_figures(log):
-    """The 'name = number' lines that the deck itself echoed."""
-    figures = {}
-    for line in log.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep and name.isidentifier():
-            figures[name] = float(value)
-    return figures
-
-
 def bit_densities(waves, vdd, plan):
     time = waves["time"]
     bits = sample_bits(time, waves["v(clk)"], waves["v(bit)"], vdd, edge="rising")
@@ -202,7 +192,7 @@ def power():
     header, netlist, workdir, vdd = environment()
     root = Path.cwd().resolve()
     waves, log = simulate(deck([0.0], POWER_PLAN, header, netlist, root, vdd, measure_power=True), workdir)
-    figures = printed_figures(log)
+    figures = {name: values[-1] for name, values in printed_values(log).items()}
     for name in ("supply_uw", "ibias_v", "bias_margin_v"):
         if name not in figures:
             raise MeasurementError(f"the power deck printed no {name}")

@@ -77,3 +77,19 @@ def _is_number(field):
     except ValueError:
         return False
     return True
+
+
+def printed_values(text):
+    """Every "name = number" line a deck echoed, as lists of values by name."""
+    values = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition(" = ")
+        name = name.strip()
+        if not (sep and name.isidentifier()):
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            continue
+        values.setdefault(name, []).append(number)
+    return values

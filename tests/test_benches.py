@@ -9,6 +9,7 @@ import pytest
 
 from hensd import DC3_PLAN, LINEARITY_PLAN, MeasurementError
 from hensd import noise_bench, transient
+from hensd.waveform import printed_values
 
 CASES = "noise_bench"
 
@@ -32,9 +33,10 @@ def test_input_steps_land_before_each_level():
         assert first_clock - step_end == pytest.approx(transient.PERIOD / 4 - 20e-9, abs=1e-12)
 
 
-def test_printed_figures():
-    log = "noise junk\nsupply_uw = 7.25\nibias_v = 0.886\nnot a figure = x1\n"
-    assert transient.printed_figures(log) == {"supply_uw": 7.25, "ibias_v": 0.886}
+def test_printed_values():
+    log = ("noise junk\nsupply_uw = 7.25\nibias_v = 0.886\nnot a figure = x1\n"
+           "ro_y_mohm = 180\nro_y_mohm = 32\nbias_margin_v = garbled\n")
+    assert printed_values(log) == {"supply_uw": [7.25], "ibias_v": [0.886], "ro_y_mohm": [180.0, 32.0]}
 
 
 def test_missing_environment_fails(monkeypatch):
