@@ -9,7 +9,7 @@ CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 
-.PHONY: all netlists typ corners mc test pytest signoff pending clean
+.PHONY: all netlists core typ corners mc test pytest signoff pending clean
 
 all: netlists
 
@@ -23,6 +23,22 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# ---- drawn core ------------------------------------------------------------
+
+LAYOUT  := build/layout/fvf_integrator.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic keeps running on a script error unless its input is closed, and an old
+# GDS would then pass for a new one.
+$(LAYOUT): layout/fvf_integrator.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+core: netlists $(LAYOUT)
+	signoff run signoff/core.toml
 
 # ---- benches ---------------------------------------------------------------
 

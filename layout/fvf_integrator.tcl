@@ -1,0 +1,363 @@
+# ----------------------------------------------------------------------------
+# fvf_integrator.tcl   Magic layout of the FVF integrator core
+# ----------------------------------------------------------------------------
+
+# sizes and counts (um)
+set ib_units     4
+set ib_w         1
+set ib_l         20
+set m7_units     2
+set m7_w         1
+set m7_l         20
+set m2_units     3
+set m3_units     1
+set mirror_w     1
+set mirror_l     20
+set m1_w         8
+set m1_l         1
+set mc3_w        4
+set mc3_l        1
+set cap_units    2
+set cap_side     22.5
+
+# pitches (um)
+set row_gap      1.5
+set track_pitch  0.9
+set out          build/layout
+
+# ----------------------------------------------------------------------------
+# drawing helpers
+# ----------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via {type x y} {
+    array set size {via1 {0.26 0.4 metal1 metal2} via2 {0.32 0.56 metal2 metal3} \
+                    via3 {0.34 0.66 metal3 metal4}}
+    lassign $size($type) cut pad below above
+    set c [expr {$cut / 2.0}]
+    set p [expr {$pad / 2.0}]
+    rect $below [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $above [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $type  [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+}
+
+proc place {device name x y args} {
+    box values 0 0 1um 1um
+    set scale [expr {[lindex [box values] 2] * 1.0}]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / $scale / 2.0}]um [expr {$y - ($y2 - $y1) / $scale / 2.0}]um
+    select clear
+}
+
+proc mos {device name x y w l} {
+    place $device $name $x $y w $w l $l nf 1 guard 0
+}
+
+# tap strip along x, with contacts down to metal1
+proc tap {kind x1 x2 y} {
+    rect ${kind}subdiff $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    rect ${kind}sc   [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect locali      [expr {$x1 + 0.2}] [expr {$y - 0.2}]   [expr {$x2 - 0.2}] [expr {$y + 0.2}]
+    rect mcon        [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect metal1      [expr {$x1 + 0.2}] [expr {$y - 0.2}]   [expr {$x2 - 0.2}] [expr {$y + 0.2}]
+}
+
+proc pin {name layer x y index} {
+    box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $name c $layer
+    port make $index
+}
+
+# Source, drain and gate metal of a dummy are joined, so it drops out of LVS.
+proc tie_dummy {x y w l gate_out} {
+    set in  [expr {$l / 2.0 - 0.1}]
+    set sd  [expr {$l / 2.0 + 0.26}]
+    set top [expr {$w / 2.0 + $gate_out}]
+    rect metal1 [expr {$x - $sd}] [expr {$y - $top}] [expr {$x - $in}] [expr {$y + $top}]
+    rect metal1 [expr {$x + $in}] [expr {$y - $top}] [expr {$x + $sd}] [expr {$y + $top}]
+}
+
+# stub from a source or drain column (side -1 left, +1 right) out to x_end
+proc stub {x y l side x_end} {
+    set edge [expr {$x + $side * ($l / 2.0 + 0.145)}]
+    rect metal1 [expr {min($edge, $x_end - 0.2)}] [expr {$y - 0.2}] \
+                [expr {max($edge, $x_end + 0.2)}] [expr {$y + 0.2}]
+}
+
+# ----------------------------------------------------------------------------
+# floorplan
+# ----------------------------------------------------------------------------
+
+load fvf_integrator -silent
+drc off
+snap internal
+
+set half     [expr {max($mirror_l, $ib_l, $m7_l) / 2.0}]
+set n_units  [expr {$m2_units + $m3_units}]
+set n_rows   [expr {2 * $n_units + 2}]
+set n_pitch  [expr {$mirror_w + $row_gap}]
+set p_w      [expr {max($ib_w, $m7_w)}]
+set p_pitch  [expr {$p_w + $row_gap}]
+set p_rows   [expr {$ib_units + $m7_units + 2}]
+set n_top    [expr {($n_rows - 1) * $n_pitch}]
+set p_base   [expr {$n_top + $mirror_w / 2.0 + 7.0}]
+set p_top    [expr {$p_base + ($p_rows - 1) * $p_pitch}]
+set track_in   [expr {$half + 1.0}]
+set track_out  [expr {$half + 2.0}]
+set x3_x       [expr {$half + 4.0}]
+set m1_x       [expr {$half + 6.0}]
+set drive_x    [expr {$half + 7.5}]
+set y_x        [expr {$half + 9.0}]
+set bar_x      [expr {$half + 11.3}]
+set bus_y      -2.5
+set cap_plate  [expr {$cap_side + 0.4}]
+set edge_left  [expr {-$track_in - $n_units * $track_pitch - 1.0}]
+
+# ----------------------------------------------------------------------------
+# M2 and M3 array, common centroid in y
+# ----------------------------------------------------------------------------
+
+# Upper halves fill rows 1..n_units and lower halves mirror them about the
+# centre, so every unit has its centroid at the middle of the array.
+set units {}
+for {set i 0} {$i < $m2_units} {incr i} {
+    lappend units [list M2[format %c [expr {65 + $i}]] x]
+}
+for {set i 0} {$i < $m3_units} {incr i} {
+    lappend units [list M3[expr {$m3_units > 1 ? [format %c [expr {65 + $i}]] : ""}] x3]
+}
+
+set gate_top [expr {$mirror_w / 2.0 + 0.275}]
+mos nfet_01v8_lvt MD0 0 0 $mirror_w $mirror_l
+tie_dummy 0 0 $mirror_w $mirror_l 0.39
+mos nfet_01v8_lvt MD1 0 $n_top $mirror_w $mirror_l
+tie_dummy 0 $n_top $mirror_w $mirror_l 0.39
+stub 0 $n_top $mirror_l 1 $track_out
+via via1 $track_out $n_top
+
+set x_rows {}
+set x3_rows {}
+for {set k 0} {$k < $n_units} {incr k} {
+    lassign [lindex $units $k] name drain
+    set upper [expr {($k + 1) * $n_pitch}]
+    set lower [expr {($n_rows - 2 - $k) * $n_pitch}]
+    mos nfet_01v8_lvt ${name}T 0 $upper $mirror_w $mirror_l
+    mos nfet_01v8_lvt ${name}B 0 $lower $mirror_w $mirror_l
+
+    # mid node on its own track, nested with the outer units outermost
+    set track [expr {-$track_in - ($n_units - 1 - $k) * $track_pitch}]
+    foreach y [list $upper $lower] {
+        stub 0 $y $mirror_l -1 $track
+        via via1 $track $y
+        via via1 0 [expr {$y + $gate_top}]
+    }
+    rect metal2 [expr {$track - 0.2}] [expr {$upper - 0.2}] [expr {$track + 0.2}] [expr {$lower + 0.2}]
+
+    # lower source to vss
+    stub 0 $lower $mirror_l 1 $track_out
+    via via1 $track_out $lower
+    if {$drain eq "x"} {
+        stub 0 $upper $mirror_l 1 $track_in
+        via via1 $track_in $upper
+        lappend x_rows $upper
+    } else {
+        stub 0 $upper $mirror_l 1 $x3_x
+        lappend x3_rows $upper
+    }
+}
+
+# x track, vss track and the gate line
+set x_lo [lindex $x_rows 0]
+set x_hi [lindex $x_rows end]
+rect metal2 [expr {$track_in - 0.2}] [expr {$x_lo - 0.2}] [expr {$track_in + 0.2}] [expr {$x_hi + 0.2}]
+rect metal2 [expr {$track_out - 0.2}] [expr {$bus_y - 0.2}] [expr {$track_out + 0.2}] [expr {$n_top + 0.2}]
+via via1 $track_out $bus_y
+rect metal2 -0.2 [expr {$bus_y - 1.0}] 0.2 [expr {$n_top - $n_pitch + $gate_top + 0.2}]
+
+# substrate taps, tied to the dummies
+tap p $edge_left [expr {$bar_x + 3.0 + $cap_plate + 0.5}] $bus_y
+tap p [expr {-$half - 0.4}] [expr {$half + 0.4}] [expr {$n_top + $mirror_w / 2.0 + 1.1}]
+set sd [expr {$mirror_l / 2.0 + 0.26}]
+rect metal1 [expr {-$sd}] $bus_y [expr {-$sd + 0.36}] 0
+rect metal1 [expr {$sd - 0.36}] $n_top $sd [expr {$n_top + $mirror_w / 2.0 + 1.1}]
+
+# ----------------------------------------------------------------------------
+# M1 and MC3 beside the array
+# ----------------------------------------------------------------------------
+
+set x_exit [lindex $x_rows [expr {[llength $x_rows] / 2}]]
+set m1_y   $x_exit
+set mc3_y  [expr {$m1_y + $m1_w / 2.0 + $mc3_w / 2.0 + 1.5}]
+mos nfet_01v8_lvt M1  $m1_x $m1_y  $m1_w  $m1_l
+mos nfet_01v8_lvt MC3 $m1_x $mc3_y $mc3_w $mc3_l
+
+# x to the M1 source
+stub 0 $x_exit $mirror_l 1 [expr {$m1_x - $m1_l / 2.0 - 0.145}]
+
+# x3 to the MC3 source
+set x3_lo [lindex $x3_rows 0]
+rect metal1 [expr {$x3_x - 0.2}] [expr {$x3_lo - 0.2}] [expr {$x3_x + 0.2}] [expr {max([lindex $x3_rows end], $mc3_y) + 0.2}]
+stub $m1_x $mc3_y $mc3_l -1 $x3_x
+
+# vgg between the two gates
+set vgg_lo [expr {$m1_y + $m1_w / 2.0 + 0.275}]
+set vgg_hi [expr {$mc3_y - $mc3_w / 2.0 - 0.275}]
+via via1 $m1_x $vgg_lo
+via via1 $m1_x $vgg_hi
+rect metal2 [expr {$m1_x - 0.2}] $vgg_lo [expr {$m1_x + 0.2}] $vgg_hi
+
+# a_drive from the M1 drain up to the PMOS row
+set drive_turn [expr {$p_base - $p_pitch / 2.0 - 2.2}]
+stub $m1_x $m1_y $m1_l 1 $drive_x
+via via1 $drive_x $m1_y
+rect metal2 [expr {$drive_x - 0.2}] [expr {$m1_y - 0.2}] [expr {$drive_x + 0.2}] [expr {$drive_turn + 0.2}]
+rect metal2 [expr {$track_out - 0.2}] [expr {$drive_turn - 0.2}] [expr {$drive_x + 0.2}] [expr {$drive_turn + 0.2}]
+
+# ----------------------------------------------------------------------------
+# IB and M7 row, common centroid in y
+# ----------------------------------------------------------------------------
+
+# Half of each device kind is spread evenly over the lower half and mirrored
+# into the upper half. An odd device sits in the middle.
+set half_ib [expr {$ib_units / 2}]
+set half_m7 [expr {$m7_units / 2}]
+set lower_half {}
+set n_half [expr {$half_ib + $half_m7}]
+set placed_m7 0
+for {set i 0} {$i < $n_half} {incr i} {
+    if {$half_m7 > 0 && $placed_m7 < $half_m7 && \
+            ($i + 0.5) * $half_m7 >= ($placed_m7 + 0.5) * $n_half} {
+        lappend lower_half M7
+        incr placed_m7
+    } else {
+        lappend lower_half IB
+    }
+}
+set middle {}
+if {$ib_units % 2} { lappend middle IB }
+if {$m7_units % 2} { lappend middle M7 }
+set order [concat $lower_half $middle [lreverse $lower_half]]
+
+set p_gate [expr {$p_w / 2.0 + 0.32}]
+mos pfet_01v8_lvt MPD0 0 $p_base $ib_w $ib_l
+tie_dummy 0 $p_base $ib_w $ib_l 0.435
+mos pfet_01v8_lvt MPD1 0 $p_top $ib_w $ib_l
+tie_dummy 0 $p_top $ib_w $ib_l 0.435
+foreach y [list $p_base $p_top] {
+    stub 0 $y $ib_l -1 [expr {-$track_in}]
+    via via1 [expr {-$track_in}] $y
+}
+
+set count(IB) 0
+set count(M7) 0
+set y_rows {}
+set drive_rows {}
+set row 0
+foreach kind $order {
+    incr row
+    incr count($kind)
+    set y [expr {$p_base + $row * $p_pitch}]
+    if {$kind eq "IB"} {
+        set w $ib_w
+        set l $ib_l
+        set name MIB$count(IB)
+    } else {
+        set w $m7_w
+        set l $m7_l
+        set name M7[format %c [expr {64 + $count(M7)}]]
+    }
+    mos pfet_01v8_lvt $name 0 $y $w $l
+    stub 0 $y $l -1 [expr {-$track_in}]
+    via via1 [expr {-$track_in}] $y
+    via via1 0 [expr {$y + $w / 2.0 + 0.32}]
+    if {$kind eq "IB"} {
+        stub 0 $y $l 1 $track_out
+        via via1 $track_out $y
+        lappend drive_rows $y
+    } else {
+        stub 0 $y $l 1 $track_in
+        via via1 $track_in $y
+        lappend y_rows $y
+    }
+}
+
+# vdd, a_drive, y and vpb lines
+rect metal2 [expr {-$track_in - 0.2}] [expr {$p_base - 0.2}] [expr {-$track_in + 0.2}] [expr {$p_top + 0.2}]
+rect metal2 [expr {$track_out - 0.2}] [expr {$drive_turn - 0.2}] [expr {$track_out + 0.2}] [expr {[lindex $drive_rows end] + 0.2}]
+set y_lo [lindex $y_rows 0]
+set y_hi [lindex $y_rows end]
+set y_route [expr {($y_lo + $y_hi) / 2.0}]
+rect metal2 [expr {$track_in - 0.2}] [expr {$y_lo - 0.2}] [expr {$track_in + 0.2}] [expr {$y_hi + 0.2}]
+rect metal2 -0.2 [expr {$p_base + $p_pitch + $p_gate - 0.2}] 0.2 [expr {$p_top + 3.0}]
+
+# well and its taps, tied to the dummies
+set tap_lo [expr {$p_base - $p_w / 2.0 - 1.3}]
+set tap_hi [expr {$p_top + $p_w / 2.0 + 1.3}]
+set well_x [expr {$half + 0.8}]
+rect nwell [expr {-$well_x}] [expr {$tap_lo - 0.9}] $well_x [expr {$tap_hi + 0.9}]
+tap n [expr {-$half - 0.4}] [expr {$half + 0.4}] $tap_lo
+tap n [expr {-$half - 0.4}] [expr {$half + 0.4}] $tap_hi
+set sd [expr {$ib_l / 2.0 + 0.26}]
+rect metal1 [expr {-$sd}] $tap_lo [expr {-$sd + 0.36}] $p_base
+rect metal1 [expr {-$sd}] $p_top  [expr {-$sd + 0.36}] $tap_hi
+
+# ----------------------------------------------------------------------------
+# integrating capacitor and y
+# ----------------------------------------------------------------------------
+
+# Units are stacked in y. Top plates (y) are joined on metal4 at their left,
+# bottom plates (vss) on metal3 and taken down to the tap strip.
+set cap_x [expr {$bar_x + 2.5 + $cap_plate / 2.0 + 0.2}]
+set cap_ys {}
+for {set i 0} {$i < $cap_units} {incr i} {
+    set cy [expr {$cap_plate / 2.0 + $i * ($cap_plate + 1.2)}]
+    place cap_mim_m3_1 C[expr {$i + 1}] $cap_x $cy w $cap_side l $cap_side nx 1 ny 1
+    lappend cap_ys $cy
+    rect metal4 [expr {$bar_x - 0.5}] [expr {$cy - 1.0}] [expr {$cap_x - $cap_side / 2.0 + 1.0}] [expr {$cy + 1.0}]
+    if {$i > 0} {
+        rect metal3 [expr {$cap_x - 8}] [expr {$cy - $cap_plate / 2.0 - 1.3}] [expr {$cap_x + 8}] [expr {$cy - $cap_plate / 2.0 + 0.1}]
+    }
+}
+set bar_hi [expr {max([lindex $cap_ys end] + 1.0, $y_route + 0.4)}]
+rect metal4 [expr {$bar_x - 0.5}] [expr {[lindex $cap_ys 0] - 1.0}] [expr {$bar_x + 0.5}] $bar_hi
+
+rect metal3 [expr {$cap_x - 8}] [expr {$bus_y - 0.5}] [expr {$cap_x + 8}] 0.1
+for {set x [expr {$cap_x - 6}]} {$x <= $cap_x + 6} {set x [expr {$x + 3}]} {
+    via via2 $x $bus_y
+    via via1 [expr {$x + 1.2}] $bus_y
+    rect metal2 [expr {$x - 0.28}] [expr {$bus_y - 0.28}] [expr {$x + 1.4}] [expr {$bus_y + 0.28}]
+}
+
+# y from the MC3 drain and the M7 row to the top plates
+stub $m1_x $mc3_y $mc3_l 1 $y_x
+via via1 $y_x $mc3_y
+rect metal2 [expr {$y_x - 0.2}] [expr {$mc3_y - 0.2}] [expr {$y_x + 0.2}] [expr {$y_route + 0.2}]
+via via2 $y_x $y_route
+via via2 $track_in $y_route
+rect metal3 [expr {$track_in - 0.3}] [expr {$y_route - 0.3}] [expr {$bar_x + 0.3}] [expr {$y_route + 0.3}]
+via via3 $bar_x $y_route
+
+# ----------------------------------------------------------------------------
+# ports
+# ----------------------------------------------------------------------------
+
+pin vdd     metal2 [expr {-$track_in}] $p_top                  1
+pin vss     metal1 [expr {$edge_left + 1.0}] $bus_y            2
+pin x       metal2 $track_in $x_lo                             3
+pin a_drive metal2 $drive_x $drive_turn                        4
+pin a_gate  metal2 0 [expr {$bus_y - 0.8}]                     5
+pin vgg     metal2 $m1_x [expr {($vgg_lo + $vgg_hi) / 2.0}]    6
+pin vpb     metal2 0 [expr {$p_top + 2.8}]                     7
+pin y       metal3 [expr {$bar_x - 1.0}] $y_route              8
+
+select top cell
+file mkdir $out
+gds write $out/fvf_integrator.gds
+quit -noprompt
