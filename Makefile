@@ -62,8 +62,9 @@ mc: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists $(LAYOUT)
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 pending:
 	@echo "pending rows (signoff/pending):"

@@ -20,8 +20,9 @@ xinput  vdd 0 vin test x                              input_stage
 xfvf    vdd fvfss x a_drive a_gate vgg ibias y        fvf_integrator
 xdac    vdd 0 ibias vpc bit bit_b x                   iref_dac
 vy      y       0       0.7
-cw_x    x       0       30f
-cw_a    a_gate  0       15f
+* cw_x stands only for the input resistor, DAC and mux wiring at x, because the
+* core's own wiring at x, a and y comes from its extracted layout.
+cw_x    x       0       25f
 .ends fvf_front
 
 * ----------------------------------------------------------------------------

@@ -26,9 +26,9 @@ xbias   vdd 0 ibias vpc vgg vcm vref                  bias_gen
 xinput  vdd 0 vin test x                              input_stage
 xfvf    vdd 0 x a a vgg ibias y                       fvf_integrator
 xdac    vdd 0 ibias vpc bit bit_b x                   iref_dac
-cw_x    x       0       30f
-cw_a    a       0       15f
-cw_y    y       0       20f
+* cw_x stands only for the input resistor, DAC and mux wiring at x, because the
+* core's own wiring at x, a and y comes from its extracted layout.
+cw_x    x       0       25f
 
 * y servo, open above a fraction of a hertz
 evref   yset    0       vref 0 1

@@ -23,9 +23,9 @@ xretime clk_b q vss vss vdd vdd bit_q bit_qb          sky130_fd_sc_hd__dfxbp_1
 xout    bit_q vss vss vdd vdd bit                     sky130_fd_sc_hd__buf_1
 
 * estimated wire loads
-cw_x     x      vss  30f
-cw_a     a      vss  15f
-cw_y     y      vss  20f
+* cw_x stands only for the input resistor, DAC and mux wiring at x, because the
+* core's own wiring at x, a and y comes from its extracted layout.
+cw_x     x      vss  25f
 cw_vgg   vgg    vss  15f
 cw_vref  vref   vss  20f
 cw_vpb   ibias  vss  30f
