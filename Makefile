@@ -29,7 +29,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 typ: netlists
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 0
 
-BENCHES := dc3 noise fvf_loop power testmode comparator_tran iref_dac_tran input_stage_dc
+BENCHES := dc3 range overload noise fvf_loop mirror power testmode comparator_tran iref_dac_tran input_stage_dc
 
 corners: netlists
 	@for corner in $(CORNER); do \

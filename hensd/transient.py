@@ -4,31 +4,44 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .bitstream import DC3_PLAN, LINEARITY_PLAN, WindowPlan, clocks_needed, level_densities, sample_bits
+from .bitstream import (DC3_PLAN, LINEARITY_PLAN, WindowPlan, clocks_needed, level_densities,
+                        sample_bits)
 from .errors import MeasurementError
 from .linearity import IDEAL_SPAN, density_error, fit_line
 from .waveform import printed_values, read_wrdata
 
 CLOCK_HZ    = 2.56e6
 PERIOD      = 1.0 / CLOCK_HZ
-RAMP        = 5e-6
 CLOCK_START = 8e-6
-EDGE        = 2e-9
 FULL_SCALE  = IDEAL_SPAN / 2
 
-UNIT_VDSAT    = "@m.xdut.xbias.xmpd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
+# Guaranteed input range, the full scale at ss_1v62_m20 (0.164 V) less 15 %
+RANGE_V = 0.14
 
 TESTMODE_PLAN = WindowPlan(discard_first=64, discard_later=0, counted=256, levels=1)
-POWER_PLAN    = WindowPlan(discard_first=64, discard_later=0, counted=64, levels=1)
+POWER_PLAN    = WindowPlan(discard_first=64, discard_later=0, counted=64,  levels=1)
+
+# Overload: 1.5 times full scale above vcm for 128 clocks, vcm for 128, then
+# 1.5 times full scale below vcm for 64 clocks and vcm for 128
+OVERLOAD_PLAN   = WindowPlan(discard_first=64, discard_later=0, counted=64, levels=6)
+OVERLOAD_LEVELS = [1.5 * FULL_SCALE, 0.0, 0.0, -1.5 * FULL_SCALE, 0.0, 0.0]
+RECOVERY_WINDOW = 32
+RECOVERY_BAND   = 0.05
 
 
 # ---- deck ------------------------------------------------------------------
+
+DECK       = Path("bench") / "modulator.spice"
+LEVEL_SLOTS = 6
+PARAM_LINE = re.compile(r"^\.param\s+(\w+)(\s*)=\s*\S.*$", re.MULTILINE)
+
 
 def level_starts(plan):
     """Clock index at which each level's input step is applied."""
@@ -39,110 +52,76 @@ def level_starts(plan):
     return starts
 
 
-def input_pwl(deltas, plan):
-    """PWL points of vin - vcm, stepping at each level's start."""
-    points = [(0.0, deltas[0])]
-    for start, delta in zip(level_starts(plan)[1:], deltas[1:]):
-        t = CLOCK_START + start * PERIOD - PERIOD / 4
-        points.append((t, points[-1][1]))
-        points.append((t + 20e-9, delta))
-    return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
+def plan_params(deltas, plan, vdd, test=False):
+    """The .param values that set one run of the modulator deck."""
+    if not 1 <= len(deltas) <= LEVEL_SLOTS or len(deltas) != plan.levels:
+        raise MeasurementError(f"{len(deltas)} input levels for a plan of {plan.levels}, "
+                               f"the deck has {LEVEL_SLOTS} slots")
+    clocks_needed(*plan)
+    padded = list(deltas) + [deltas[-1]] * (LEVEL_SLOTS - len(deltas))
+    params = {"vdd": vdd, "test_level": vdd if test else 0.0,
+              "discard_first": plan.discard_first, "discard_later": plan.discard_later,
+              "counted": plan.counted, "levels": plan.levels}
+    params.update({f"level{slot}": level for slot, level in enumerate(padded, start=1)})
+    return params
 
 
-def deck(deltas, plan, header, netlist, root, supply, test=False, measure_power=False):
-    clocks = clocks_needed(*plan) + 2
-    stop = CLOCK_START + clocks * PERIOD
-    vdd = "{vdd}"
-    test_level = vdd if test else "0"
-    power = ""
-    saves = ""
-    if measure_power:
-        first = CLOCK_START + plan.discard_first * PERIOD
-        last = first + plan.counted * PERIOD
-        window = f"from={first:.9g} to={last:.9g}"
-        saves = f" {UNIT_VDSAT} v(xdut.a) v(xdut.y) v(xdut.xdac.source) v(xdut.vgg) v(xdut.vref)"
-        power = f"""
-meas tran supply_current avg i(vsupply) {window}
-let supply_uw = -1e6 * {supply:.6g} * supply_current
-echo "supply_uw = $&supply_uw"
-meas tran ibias_v avg v(ibias) {window}
-echo "ibias_v = $&ibias_v"
+def set_params(text, params):
+    """The deck with each named .param line set to the given value."""
+    missing = set(params)
 
-* bias family headroom: every PMOS of it shares the ibias diode's Vdsat
-meas tran unit_vdsat avg {UNIT_VDSAT} {window}
-meas tran a_high max v(xdut.a) {window}
-meas tran y_high max v(xdut.y) {window}
-meas tran dac_high max v(xdut.xdac.source) {window}
-meas tran vgg_high max v(xdut.vgg) {window}
-meas tran vref_high max v(xdut.vref) {window}
-compose highest values $&a_high $&y_high $&dac_high $&vgg_high $&vref_high
-let bias_margin_v = {supply:.6g} - vecmax(highest) - abs(unit_vdsat)
-echo "bias_margin_v = $&bias_margin_v"
-"""
-    return f"""* hensd whole modulator, {plan.levels} levels of {plan.counted} clocks
+    def replace(match):
+        name = match.group(1)
+        if name not in params:
+            return match.group(0)
+        missing.discard(name)
+        return f".param {name}{match.group(2)}= {params[name]:.9g}"
 
-.include {header}
-.include {netlist}
-.include {root}/spice/hensd.spice
-.option num_threads=1
-
-* supply ramp, bias drawn out of the pin
-vsupply vdd     0       pwl(0 0 {RAMP:.9g} {vdd})
-ibias   ibias   0       pwl(0 0 {RAMP:.9g} 0.5u)
-
-* clock and test through real source impedances
-vclock  clksrc  0       pulse(0 {vdd} {CLOCK_START:.9g} {EDGE:.9g} {EDGE:.9g} {PERIOD / 2 - EDGE:.9g} {PERIOD:.9g})
-rclock  clksrc  clk     500
-vtest   testsrc 0       {test_level}
-rtest   testsrc test    1k
-
-* sensor biased from vcm, vin = vcm + delta
-evcm    vbase   0       vcm 0 1
-vdelta  vsrc    vbase   pwl({input_pwl(deltas, plan)})
-rsource vsrc    vin     2k
-csource vin     0       2p
-
-xdut    vdd 0 vin vcm ibias clk test bit                  hensd
-cload   bit     0       10f
-
-.control
-set noaskquit
-set wr_singlescale
-set wr_vecnames
-save v(clk) v(bit) v(vcm) v(ibias) i(vsupply){saves}
-tran 2n {stop:.9g} 0 10n
-{power}
-* a uniform 2 ns grid keeps the written time strictly increasing
-linearize v(clk) v(bit) v(vcm)
-wrdata bits.txt v(clk) v(bit) v(vcm)
-.endc
-
-.end
-"""
+    text = PARAM_LINE.sub(replace, text)
+    if missing:
+        raise MeasurementError(f"the deck has no .param line for {', '.join(sorted(missing))}")
+    return text
 
 
 # ---- run -------------------------------------------------------------------
 
-def simulate(text, workdir):
+def simulate(params, workdir, header, netlist, root):
+    """Run the modulator deck with params in workdir; return its waves and log."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    path = workdir / "modulator.spice"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
-                            capture_output=True, text=True)
-    (workdir / "modulator.log").write_text(result.stdout + result.stderr)
+    (workdir / "models.spice").write_text(
+        f".include {header}\n.include {netlist}\n.include {root}/spice/hensd.spice\n")
+    text = set_params((root / DECK).read_text(), params)
+    (workdir / DECK.name).write_text(text)
+
+    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / "modulator.log").write_text(log)
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited with {result.returncode}, see {workdir}/modulator.log")
-    for line in (result.stdout + result.stderr).splitlines():
+    for line in log.splitlines():
         if "rror" in line and "no error" not in line.lower():
             raise MeasurementError(f"ngspice reported: {line.strip()}")
-    return read_wrdata(workdir / "bits.txt", names=("v(clk)", "v(bit)", "v(vcm)")), result.stdout
+    names = ("v(clk)", "v(bit)", "v(vcm)", "v(xdut.y)")
+    return read_wrdata(workdir / "bits.txt", names=names), result.stdout
 
 
-def bit_densities(waves, vdd, plan):
-    time = waves["time"]
-    bits = sample_bits(time, waves["v(clk)"], waves["v(bit)"], vdd, edge="rising")
-    return level_densities(bits, *plan), bits
+def run_plan(deltas, plan, test=False):
+    header, netlist, workdir, vdd = environment()
+    waves, log = simulate(plan_params(deltas, plan, vdd, test), workdir, header, netlist,
+                          Path.cwd().resolve())
+    bits = sample_bits(waves["time"], waves["v(clk)"], waves["v(bit)"], vdd, edge="rising")
+    return waves, bits, log
+
+
+def recovery_clocks(bits, start, window=RECOVERY_WINDOW, band=RECOVERY_BAND):
+    """Clocks from start until a window of bits first has a density within band of 0.5."""
+    bits = np.asarray(bits)
+    for offset in range(bits.size - start - window + 1):
+        chunk = bits[start + offset:start + offset + window]
+        if abs(chunk.mean() - 0.5) <= band:
+            return offset
+    raise MeasurementError(f"the density never came back within {band:g} of 0.5 after clock {start}")
 
 
 # ---- benches ---------------------------------------------------------------
@@ -160,10 +139,8 @@ def report(name, value):
 
 
 def level_bench(deltas, plan):
-    header, netlist, workdir, vdd = environment()
-    root = Path.cwd().resolve()
-    waves, _ = simulate(deck(deltas, plan, header, netlist, root, vdd), workdir)
-    densities, _ = bit_densities(waves, vdd, plan)
+    waves, bits, _ = run_plan(deltas, plan)
+    densities = level_densities(bits, *plan)
     vcm = float(np.median(waves["v(vcm)"][waves["time"] > CLOCK_START]))
     vin = vcm + np.asarray(deltas)
     for delta, density in zip(deltas, densities):
@@ -188,26 +165,37 @@ def linearity():
     level_bench(deltas, LINEARITY_PLAN)
 
 
+def input_range():
+    densities = level_bench([-RANGE_V, 0.0, RANGE_V], DC3_PLAN)
+    report("range_margin", float(np.min(np.minimum(densities, 1 - densities))))
+
+
 def power():
-    header, netlist, workdir, vdd = environment()
-    root = Path.cwd().resolve()
-    waves, log = simulate(deck([0.0], POWER_PLAN, header, netlist, root, vdd, measure_power=True), workdir)
+    _, _, log = run_plan([0.0], POWER_PLAN)
     figures = {name: values[-1] for name, values in printed_values(log).items()}
     for name in ("supply_uw", "ibias_v", "bias_margin_v"):
         if name not in figures:
-            raise MeasurementError(f"the power deck printed no {name}")
+            raise MeasurementError(f"the modulator deck printed no {name}")
         report(name, figures[name])
 
 
 def testmode():
-    header, netlist, workdir, vdd = environment()
-    root = Path.cwd().resolve()
-    waves, _ = simulate(deck([0.0], TESTMODE_PLAN, header, netlist, root, vdd, test=True), workdir)
-    densities, _ = bit_densities(waves, vdd, TESTMODE_PLAN)
-    report("count", round(densities[0] * TESTMODE_PLAN.counted))
+    _, bits, _ = run_plan([0.0], TESTMODE_PLAN, test=True)
+    report("count", round(level_densities(bits, *TESTMODE_PLAN)[0] * TESTMODE_PLAN.counted))
 
 
-BENCHES = {"dc3": dc3, "linearity": linearity, "power": power, "testmode": testmode}
+def overload():
+    _, bits, _ = run_plan(OVERLOAD_LEVELS, OVERLOAD_PLAN)
+    plan = OVERLOAD_PLAN
+    release = [plan.discard_first + plan.counted, plan.discard_first + 4 * plan.counted]
+    clocks = [recovery_clocks(bits, start) for start in release]
+    report("recovery_high_clocks", clocks[0])
+    report("recovery_low_clocks", clocks[1])
+    report("recovery_clocks", max(clocks))
+
+
+BENCHES = {"dc3": dc3, "linearity": linearity, "range": input_range, "power": power,
+           "testmode": testmode, "overload": overload}
 
 
 def main(argv=None):
@@ -216,7 +204,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         BENCHES[args.bench]()
-    except MeasurementError as error:
+    except (MeasurementError, OSError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

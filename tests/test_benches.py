@@ -11,6 +11,8 @@ from hensd import DC3_PLAN, LINEARITY_PLAN, MeasurementError
 from hensd import noise_bench, transient
 from hensd.waveform import printed_values
 
+from conftest import ROOT
+
 CASES = "noise_bench"
 
 
@@ -21,16 +23,51 @@ def test_level_starts():
     assert transient.level_starts(LINEARITY_PLAN) == [0, 576, 1120, 1664, 2208]
 
 
-def test_input_steps_land_before_each_level():
-    points = [float(value) for value in transient.input_pwl([-0.1, 0.0, 0.1], DC3_PLAN).split()]
-    times, levels = points[0::2], points[1::2]
-    assert levels == [-0.1, -0.1, 0.0, 0.0, 0.1]
-    assert np.all(np.diff(times) > 0)
+def test_plan_params_fill_every_slot():
+    params = transient.plan_params([-0.1, 0.0, 0.1], DC3_PLAN, 1.62, test=True)
+    assert params["test_level"] == 1.62
+    assert [params[f"level{slot}"] for slot in range(1, 7)] == [-0.1, 0.0, 0.1, 0.1, 0.1, 0.1]
+    assert (params["discard_first"], params["discard_later"], params["counted"]) == (64, 32, 256)
 
-    # each step ends a quarter period before the level's first clock
-    for start, step_end in zip((320, 608), (times[2], times[4])):
-        first_clock = transient.CLOCK_START + start * transient.PERIOD
-        assert first_clock - step_end == pytest.approx(transient.PERIOD / 4 - 20e-9, abs=1e-12)
+
+def test_plan_params_reject_wrong_level_count():
+    with pytest.raises(MeasurementError, match="levels"):
+        transient.plan_params([0.0, 0.1], DC3_PLAN, 1.8)
+    with pytest.raises(MeasurementError, match="slots"):
+        transient.plan_params([0.0] * 7, DC3_PLAN._replace(levels=7), 1.8)
+
+
+def test_set_params_in_the_modulator_deck():
+    deck = (ROOT / transient.DECK).read_text()
+    params = transient.plan_params([-0.14, 0.0, 0.14], DC3_PLAN, 1.98)
+    text = transient.set_params(deck, params)
+    assert ".param level1        = -0.14\n" in text
+    assert ".param level3        = 0.14\n" in text
+    assert ".param vdd           = 1.98\n" in text
+    assert text.count("\n") == deck.count("\n")
+
+
+def test_set_params_missing_line_fails():
+    with pytest.raises(MeasurementError, match="no .param line for counted"):
+        transient.set_params(".param levels = 3\n", {"levels": 3, "counted": 256})
+
+
+def test_recovery_known_answer():
+    # Ones until clock 100, then 1, 0, 1, 0: the window from clock 98 is the
+    # first with 17 ones of 32 (0.53), so recovery from clock 50 takes 48.
+    high = np.array([1] * 100 + [1, 0] * 50)
+    assert transient.recovery_clocks(high, 50) == 48
+
+    # Zeros until clock 60, then 0, 1, 0, 1: the window from clock 58 is the
+    # first with 15 ones of 32 (0.47).
+    low = np.array([0] * 60 + [0, 1] * 40)
+    assert transient.recovery_clocks(low, 0) == 58
+    assert transient.recovery_clocks(low, 0, window=16) == 60
+
+
+def test_recovery_never_fails():
+    with pytest.raises(MeasurementError, match="never came back"):
+        transient.recovery_clocks(np.ones(200, dtype=int), 10)
 
 
 def test_printed_values():

@@ -1,0 +1,111 @@
+hensd whole modulator at stepped DC inputs
+* ----------------------------------------------------------------------------
+* modulator.spice   whole hensd modulator, stepped DC inputs
+* ----------------------------------------------------------------------------
+
+* models.spice in the run folder includes the PDK corner, the leaf netlists and
+* spice/hensd.spice. python3 -m hensd.transient writes it and sets the .param
+* lines below, one bench at a time (dc3, linearity, range, power, testmode,
+* overload), so the deck can also be run by hand from such a folder.
+.include models.spice
+.option num_threads=1
+
+* ----------------------------------------------------------------------------
+* run plan
+* ----------------------------------------------------------------------------
+.param vdd           = 1.8
+.param test_level    = 0
+.param discard_first = 64
+.param discard_later = 32
+.param counted       = 256
+.param levels        = 3
+.param level1        = -0.1
+.param level2        = 0
+.param level3        = 0.1
+.param level4        = 0
+.param level5        = 0
+.param level6        = 0
+
+.param period      = 390.625n
+.param edge        = 2n
+.param ramp        = 5u
+.param clock_start = 8u
+
+* Each input step ends a quarter period before the first clock of its level.
+.param step_clocks = {discard_later + counted}
+.param t2          = {clock_start + (discard_first + counted) * period - period / 4}
+.param t3          = {t2 + step_clocks * period}
+.param t4          = {t3 + step_clocks * period}
+.param t5          = {t4 + step_clocks * period}
+.param t6          = {t5 + step_clocks * period}
+.param clocks      = {discard_first + levels * counted + (levels - 1) * discard_later + 2}
+.param power_from  = {clock_start + discard_first * period}
+.csparam stop      = {clock_start + clocks * period}
+.csparam power_from = {power_from}
+.csparam power_to  = {power_from + counted * period}
+.csparam supply    = {vdd}
+
+* ----------------------------------------------------------------------------
+* supply, bias, clock, test
+* ----------------------------------------------------------------------------
+vsupply vdd     0       pwl(0 0 {ramp} {vdd})
+ibias   ibias   0       pwl(0 0 {ramp} 0.5u)
+
+vclock  clksrc  0       pulse(0 {vdd} {clock_start} {edge} {edge} {period / 2 - edge} {period})
+rclock  clksrc  clk     500
+vtest   testsrc 0       {test_level}
+rtest   testsrc test    1k
+
+* ----------------------------------------------------------------------------
+* sensor biased from vcm, vin = vcm + level
+* ----------------------------------------------------------------------------
+evcm    vbase   0       vcm 0 1
+vlevel  vsrc    vbase   pwl(0 {level1}
++                           {t2} {level1} {t2 + 20n} {level2}
++                           {t3} {level2} {t3 + 20n} {level3}
++                           {t4} {level3} {t4 + 20n} {level4}
++                           {t5} {level4} {t5 + 20n} {level5}
++                           {t6} {level5} {t6 + 20n} {level6})
+rsource vsrc    vin     2k
+csource vin     0       2p
+
+* ----------------------------------------------------------------------------
+* modulator
+* ----------------------------------------------------------------------------
+xdut    vdd 0 vin vcm ibias clk test bit                  hensd
+cload   bit     0       10f
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(bit) v(vcm) v(ibias) i(vsupply) v(xdut.a) v(xdut.y) v(xdut.xdac.source)
++    v(xdut.vgg) v(xdut.vref) @m.xdut.xbias.xmpd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+tran 2n $&stop 0 10n
+
+* supply power over the first counted window
+meas tran supply_current avg i(vsupply) from=$&power_from to=$&power_to
+let supply_uw = -1e6 * supply * supply_current
+echo "supply_uw = $&supply_uw"
+meas tran ibias_v avg v(ibias) from=$&power_from to=$&power_to
+echo "ibias_v = $&ibias_v"
+
+* bias family headroom
+* Every PMOS of the bias family shares the ibias diode's Vdsat, so the margin
+* is the supply less the highest node that such a device drives, less that Vdsat.
+meas tran unit_vdsat avg @m.xdut.xbias.xmpd1.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=$&power_from to=$&power_to
+meas tran a_high    max v(xdut.a)           from=$&power_from to=$&power_to
+meas tran y_high    max v(xdut.y)           from=$&power_from to=$&power_to
+meas tran dac_high  max v(xdut.xdac.source) from=$&power_from to=$&power_to
+meas tran vgg_high  max v(xdut.vgg)         from=$&power_from to=$&power_to
+meas tran vref_high max v(xdut.vref)        from=$&power_from to=$&power_to
+compose highest values $&a_high $&y_high $&dac_high $&vgg_high $&vref_high
+let bias_margin_v = supply - vecmax(highest) - abs(unit_vdsat)
+echo "bias_margin_v = $&bias_margin_v"
+
+* A uniform 2 ns grid keeps the written time strictly increasing.
+linearize v(clk) v(bit) v(vcm) v(xdut.y)
+wrdata bits.txt v(clk) v(bit) v(vcm) v(xdut.y)
+.endc
+
+.end
