@@ -9,7 +9,7 @@ CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 
-.PHONY: all netlists typ corners mc test pytest signoff pending clean
+.PHONY: all netlists typ corners mc crossings test pytest signoff pending clean
 
 all: netlists
 
@@ -40,6 +40,14 @@ corners: netlists
 
 mc: netlists
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 8
+
+# Each block's shortest bench once at each crossing of the corners, outside CI
+CROSSING_BENCHES := comparator_tran iref_dac_tran input_stage_dc mirror fvf_loop range
+
+crossings: netlists
+	rm -rf build/crossings
+	bench/crossings.sh build/crossings $(CROSSING_BENCHES)
+	$(PYTHON) -m hensd.crossings build/crossings doc/crossings.rst
 
 # ---- tests -----------------------------------------------------------------
 

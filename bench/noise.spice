@@ -69,11 +69,14 @@ iprobe  0       y       dc 0 ac 0
     echo "y_v = $&y_v"
     echo "servo_na = $&servo_na"
 
-    * integrator output resistance, both mirror sides saturated
+    * resistance and capacitance at y, for the integrator leak
     alter iprobe ac = 1
     ac lin 1 1 1
     let ro_y_mohm = real(v(y)) / 1e6
     echo "ro_y_mohm = $&ro_y_mohm"
+    ac lin 1 100k 100k
+    let c_y_pf = 1e12 * imag(1 / v(y)) / (2 * pi * 100k)
+    echo "c_y_pf = $&c_y_pf"
     alter iprobe ac = 0
 
     * from 10 Hz, so that the post script can integrate from 20 Hz

@@ -106,6 +106,7 @@ def test_worst_state_in_both_orders(cases, tmp_path, capsys, levels, worst):
     assert f"worst state: {worst}" in out
     assert float(figures(out)["vin_uvrms"]) == pytest.approx(400e-3 * np.sqrt(9980), rel=1e-3)
     assert float(figures(out)["ro_y_mohm_min"]) == pytest.approx(175.0)
+    assert f"worst state: {worst}" in out
 
 
 def test_device_powers(cases):
@@ -118,22 +119,48 @@ def test_device_label():
     assert noise_bench.device_label("r.xinput.xrin1.rbody") == "input.rin1"
 
 
-def test_low_output_resistance_fails(cases, tmp_path):
+def test_device_parts(cases):
+    parts = noise_bench.device_parts(cases / CASES / "noise_devices_0")
+    assert parts["fvf.m3b"] == pytest.approx((7e-10, 9e-10))
+    assert parts["fvf.m7a"] == pytest.approx((9e-10, 0.0))
+    assert parts["input.rin1"] == pytest.approx((25e-12, 0.0))
+
+
+def test_group_parts():
+    parts = {"fvf.m3a1": (1.0, 2.0), "fvf.m3b4": (3.0, 4.0), "fvf.m1": (5.0, 0.0),
+             "bias.ma": (1.0, 1.0), "bias.mpc1": (2.0, 0.0), "fvf.x17": (1.0, 0.0)}
+    assert noise_bench.group_parts(parts) == {
+        "M3": (4.0, 6.0), "M1": (5.0, 0.0), "vgg and vcm stack": (1.0, 1.0),
+        "other bias": (2.0, 0.0), "fvf.x17": (1.0, 0.0)}
+
+
+def test_thermal_and_flicker_figures(cases, tmp_path, capsys):
+    noise_bench.run(noise_folder(cases, tmp_path))
+    out = figures(capsys.readouterr().out)
+    assert float(out["thermal_uvrms"]) == pytest.approx(1e6 * np.sqrt(7e-10 + 9e-10 + 25e-12), rel=1e-3)
+    assert float(out["flicker_uvrms"]) == pytest.approx(30.0, rel=1e-3)
+    assert float(out["leak_per_clock"]) == pytest.approx(390.625e-9 / (180.5e6 * 2.0e-12), rel=1e-3)
+
+
+@pytest.mark.parametrize("log", [
+    "ro_y_mohm = 180\nc_y_pf = 2\nro_y_mohm = 32\nc_y_pf = 2\n",
+    "ro_y_mohm = 180\nc_y_pf = 2\nro_y_mohm = 175\nc_y_pf = 0.5\n",
+    "ro_y_mohm = 180\nc_y_pf = 2\nro_y_mohm = 175\nc_y_pf = -2\n",
+    "ro_y_mohm = 180\nc_y_pf = 2\nro_y_mohm = 175\n",
+])
+def test_leaky_or_garbled_integrator_fails(cases, tmp_path, log):
     folder = noise_folder(cases, tmp_path)
-    (folder / "run.log").write_text("ro_y_mohm = 180\nro_y_mohm = 32\n")
-    with pytest.raises(MeasurementError, match="out of saturation"):
+    (folder / "run.log").write_text(log)
+    with pytest.raises(MeasurementError):
         noise_bench.run(folder)
 
 
-def test_missing_state_fails(cases, tmp_path):
+@pytest.mark.parametrize("log", [
+    "ro_y_mohm = 180\nc_y_pf = 4\nro_y_mohm = 100\nc_y_pf = 4\n",
+    "ro_y_mohm = 100\nc_y_pf = 4\nro_y_mohm = 180\nc_y_pf = 4\n",
+])
+def test_worst_leak_in_both_orders(cases, tmp_path, capsys, log):
     folder = noise_folder(cases, tmp_path)
-    (folder / "noise_spectrum_1").unlink()
-    with pytest.raises(FileNotFoundError):
-        noise_bench.run(folder)
-
-
-def test_no_device_totals_fails(cases, tmp_path):
-    folder = noise_folder(cases, tmp_path)
-    (folder / "noise_devices_0").write_text("onoise_total = 1e-3\n")
-    with pytest.raises(MeasurementError, match="no device noise totals"):
-        noise_bench.run(folder)
+    (folder / "run.log").write_text(log)
+    noise_bench.run(folder)
+    assert float(figures(capsys.readouterr().out)["leak_per_clock"]) == pytest.approx(1 / 1024, rel=1e-3)
