@@ -32,11 +32,11 @@ typ: netlists
 BENCHES := dc3 range overload noise fvf_loop mirror power testmode comparator_tran iref_dac_tran input_stage_dc
 
 corners: netlists
-	@for corner in $(CORNER); do \
-	  for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
-	  done; \
-	done
+	rm -rf build/corners
+	ONLY="$(CORNER)" bench/sweep.sh corners build/corners $(BENCHES)
+	$(PYTHON) -m hensd.crossings build/corners build/corners.rst --title "hensd corner runs"
+	@cat build/corners.rst
+	@! ls build/corners/*.failed 2>/dev/null
 
 mc: netlists
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 8
@@ -46,7 +46,7 @@ CROSSING_BENCHES := comparator_tran iref_dac_tran input_stage_dc mirror fvf_loop
 
 crossings: netlists
 	rm -rf build/crossings
-	bench/crossings.sh build/crossings $(CROSSING_BENCHES)
+	bench/sweep.sh crossings build/crossings $(CROSSING_BENCHES)
 	$(PYTHON) -m hensd.crossings build/crossings doc/crossings.rst
 
 # ---- tests -----------------------------------------------------------------
