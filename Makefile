@@ -9,7 +9,7 @@ CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 
-.PHONY: all netlists core typ corners mc test pytest signoff pending clean
+.PHONY: all netlists core typ corners mc crossings test pytest signoff pending clean
 
 all: netlists
 
@@ -45,17 +45,25 @@ core: netlists $(LAYOUT)
 typ: netlists
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 0
 
-BENCHES := dc3 noise fvf_loop power testmode comparator_tran iref_dac_tran input_stage_dc
+BENCHES := dc3 range overload noise fvf_loop mirror power testmode comparator_tran iref_dac_tran input_stage_dc
 
 corners: netlists
-	@for corner in $(CORNER); do \
-	  for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
-	  done; \
-	done
+	rm -rf build/corners
+	ONLY="$(CORNER)" bench/sweep.sh corners build/corners $(BENCHES)
+	$(PYTHON) -m hensd.crossings build/corners build/corners.rst --title "hensd corner runs"
+	@cat build/corners.rst
+	@! ls build/corners/*.failed 2>/dev/null
 
 mc: netlists
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 8
+
+# Each block's shortest bench once at each crossing of the corners, outside CI
+CROSSING_BENCHES := comparator_tran iref_dac_tran input_stage_dc mirror fvf_loop range
+
+crossings: netlists
+	rm -rf build/crossings
+	bench/sweep.sh crossings build/crossings $(CROSSING_BENCHES)
+	$(PYTHON) -m hensd.crossings build/crossings doc/crossings.rst
 
 # ---- tests -----------------------------------------------------------------
 

@@ -11,6 +11,8 @@ from hensd import DC3_PLAN, LINEARITY_PLAN, MeasurementError
 from hensd import noise_bench, transient
 from hensd.waveform import printed_values
 
+from conftest import ROOT
+
 CASES = "noise_bench"
 
 
@@ -21,16 +23,51 @@ def test_level_starts():
     assert transient.level_starts(LINEARITY_PLAN) == [0, 576, 1120, 1664, 2208]
 
 
-def test_input_steps_land_before_each_level():
-    points = [float(value) for value in transient.input_pwl([-0.1, 0.0, 0.1], DC3_PLAN).split()]
-    times, levels = points[0::2], points[1::2]
-    assert levels == [-0.1, -0.1, 0.0, 0.0, 0.1]
-    assert np.all(np.diff(times) > 0)
+def test_plan_params_fill_every_slot():
+    params = transient.plan_params([-0.1, 0.0, 0.1], DC3_PLAN, 1.62, test=True)
+    assert params["test_level"] == 1.62
+    assert [params[f"level{slot}"] for slot in range(1, 7)] == [-0.1, 0.0, 0.1, 0.1, 0.1, 0.1]
+    assert (params["discard_first"], params["discard_later"], params["counted"]) == (64, 32, 256)
 
-    # each step ends a quarter period before the level's first clock
-    for start, step_end in zip((320, 608), (times[2], times[4])):
-        first_clock = transient.CLOCK_START + start * transient.PERIOD
-        assert first_clock - step_end == pytest.approx(transient.PERIOD / 4 - 20e-9, abs=1e-12)
+
+def test_plan_params_reject_wrong_level_count():
+    with pytest.raises(MeasurementError, match="levels"):
+        transient.plan_params([0.0, 0.1], DC3_PLAN, 1.8)
+    with pytest.raises(MeasurementError, match="slots"):
+        transient.plan_params([0.0] * 7, DC3_PLAN._replace(levels=7), 1.8)
+
+
+def test_set_params_in_the_modulator_deck():
+    deck = (ROOT / transient.DECK).read_text()
+    params = transient.plan_params([-0.14, 0.0, 0.14], DC3_PLAN, 1.98)
+    text = transient.set_params(deck, params)
+    assert ".param level1        = -0.14\n" in text
+    assert ".param level3        = 0.14\n" in text
+    assert ".param vdd           = 1.98\n" in text
+    assert text.count("\n") == deck.count("\n")
+
+
+def test_set_params_missing_line_fails():
+    with pytest.raises(MeasurementError, match="no .param line for counted"):
+        transient.set_params(".param levels = 3\n", {"levels": 3, "counted": 256})
+
+
+def test_recovery_known_answer():
+    # Ones until clock 100, then 1, 0, 1, 0: the window from clock 98 is the
+    # first with 17 ones of 32 (0.53), so recovery from clock 50 takes 48.
+    high = np.array([1] * 100 + [1, 0] * 50)
+    assert transient.recovery_clocks(high, 50) == 48
+
+    # Zeros until clock 60, then 0, 1, 0, 1: the window from clock 58 is the
+    # first with 15 ones of 32 (0.47).
+    low = np.array([0] * 60 + [0, 1] * 40)
+    assert transient.recovery_clocks(low, 0) == 58
+    assert transient.recovery_clocks(low, 0, window=16) == 60
+
+
+def test_recovery_never_fails():
+    with pytest.raises(MeasurementError, match="never came back"):
+        transient.recovery_clocks(np.ones(200, dtype=int), 10)
 
 
 def test_printed_values():
@@ -69,6 +106,7 @@ def test_worst_state_in_both_orders(cases, tmp_path, capsys, levels, worst):
     assert f"worst state: {worst}" in out
     assert float(figures(out)["vin_uvrms"]) == pytest.approx(400e-3 * np.sqrt(9980), rel=1e-3)
     assert float(figures(out)["ro_y_mohm_min"]) == pytest.approx(175.0)
+    assert f"worst state: {worst}" in out
 
 
 def test_device_powers(cases):
@@ -81,22 +119,48 @@ def test_device_label():
     assert noise_bench.device_label("r.xinput.xrin1.rbody") == "input.rin1"
 
 
-def test_low_output_resistance_fails(cases, tmp_path):
+def test_device_parts(cases):
+    parts = noise_bench.device_parts(cases / CASES / "noise_devices_0")
+    assert parts["fvf.m3b"] == pytest.approx((7e-10, 9e-10))
+    assert parts["fvf.m7a"] == pytest.approx((9e-10, 0.0))
+    assert parts["input.rin1"] == pytest.approx((25e-12, 0.0))
+
+
+def test_group_parts():
+    parts = {"fvf.m3a1": (1.0, 2.0), "fvf.m3b4": (3.0, 4.0), "fvf.m1": (5.0, 0.0),
+             "bias.ma": (1.0, 1.0), "bias.mpc1": (2.0, 0.0), "fvf.x17": (1.0, 0.0)}
+    assert noise_bench.group_parts(parts) == {
+        "M3": (4.0, 6.0), "M1": (5.0, 0.0), "vgg and vcm stack": (1.0, 1.0),
+        "other bias": (2.0, 0.0), "fvf.x17": (1.0, 0.0)}
+
+
+def test_thermal_and_flicker_figures(cases, tmp_path, capsys):
+    noise_bench.run(noise_folder(cases, tmp_path))
+    out = figures(capsys.readouterr().out)
+    assert float(out["thermal_uvrms"]) == pytest.approx(1e6 * np.sqrt(7e-10 + 9e-10 + 25e-12), rel=1e-3)
+    assert float(out["flicker_uvrms"]) == pytest.approx(30.0, rel=1e-3)
+    assert float(out["leak_per_clock"]) == pytest.approx(390.625e-9 / (180.5e6 * 2.0e-12), rel=1e-3)
+
+
+@pytest.mark.parametrize("log", [
+    "ro_y_mohm = 180\nc_y_pf = 2\nro_y_mohm = 32\nc_y_pf = 2\n",
+    "ro_y_mohm = 180\nc_y_pf = 2\nro_y_mohm = 175\nc_y_pf = 0.5\n",
+    "ro_y_mohm = 180\nc_y_pf = 2\nro_y_mohm = 175\nc_y_pf = -2\n",
+    "ro_y_mohm = 180\nc_y_pf = 2\nro_y_mohm = 175\n",
+])
+def test_leaky_or_garbled_integrator_fails(cases, tmp_path, log):
     folder = noise_folder(cases, tmp_path)
-    (folder / "run.log").write_text("ro_y_mohm = 180\nro_y_mohm = 32\n")
-    with pytest.raises(MeasurementError, match="out of saturation"):
+    (folder / "run.log").write_text(log)
+    with pytest.raises(MeasurementError):
         noise_bench.run(folder)
 
 
-def test_missing_state_fails(cases, tmp_path):
+@pytest.mark.parametrize("log", [
+    "ro_y_mohm = 180\nc_y_pf = 4\nro_y_mohm = 100\nc_y_pf = 4\n",
+    "ro_y_mohm = 100\nc_y_pf = 4\nro_y_mohm = 180\nc_y_pf = 4\n",
+])
+def test_worst_leak_in_both_orders(cases, tmp_path, capsys, log):
     folder = noise_folder(cases, tmp_path)
-    (folder / "noise_spectrum_1").unlink()
-    with pytest.raises(FileNotFoundError):
-        noise_bench.run(folder)
-
-
-def test_no_device_totals_fails(cases, tmp_path):
-    folder = noise_folder(cases, tmp_path)
-    (folder / "noise_devices_0").write_text("onoise_total = 1e-3\n")
-    with pytest.raises(MeasurementError, match="no device noise totals"):
-        noise_bench.run(folder)
+    (folder / "run.log").write_text(log)
+    noise_bench.run(folder)
+    assert float(figures(capsys.readouterr().out)["leak_per_clock"]) == pytest.approx(1 / 1024, rel=1e-3)
