@@ -10,7 +10,9 @@ set m7_units     2
 set m7_w         1
 set m7_l         20
 set m2_units     3
-set m3_units     1
+set m2_series    2
+set m3_units     2
+set m3_series    4
 set mirror_w     1
 set mirror_l     20
 set m1_w         8
@@ -92,98 +94,165 @@ proc stub {x y l side x_end} {
 }
 
 # ----------------------------------------------------------------------------
-# floorplan
+# cell
 # ----------------------------------------------------------------------------
 
 load fvf_integrator -silent
 drc off
 snap internal
 
-set half     [expr {max($mirror_l, $ib_l, $m7_l) / 2.0}]
-set n_units  [expr {$m2_units + $m3_units}]
-set n_rows   [expr {2 * $n_units + 2}]
-set n_pitch  [expr {$mirror_w + $row_gap}]
-set p_w      [expr {max($ib_w, $m7_w)}]
-set p_pitch  [expr {$p_w + $row_gap}]
-set p_rows   [expr {$ib_units + $m7_units + 2}]
-set n_top    [expr {($n_rows - 1) * $n_pitch}]
-set p_base   [expr {$n_top + $mirror_w / 2.0 + 7.0}]
-set p_top    [expr {$p_base + ($p_rows - 1) * $p_pitch}]
-set track_in   [expr {$half + 1.0}]
-set track_out  [expr {$half + 2.0}]
-set x3_x       [expr {$half + 4.0}]
-set m1_x       [expr {$half + 6.0}]
-set drive_x    [expr {$half + 7.5}]
-set y_x        [expr {$half + 9.0}]
-set bar_x      [expr {$half + 11.3}]
-set bus_y      -2.5
-set cap_plate  [expr {$cap_side + 0.4}]
-set edge_left  [expr {-$track_in - $n_units * $track_pitch - 1.0}]
-
 # ----------------------------------------------------------------------------
 # M2 and M3 array, common centroid in y
 # ----------------------------------------------------------------------------
 
-# Upper halves fill rows 1..n_units and lower halves mirror them about the
-# centre, so every unit has its centroid at the middle of the array.
-set units {}
-for {set i 0} {$i < $m2_units} {incr i} {
-    lappend units [list M2[format %c [expr {65 + $i}]] x]
-}
-for {set i 0} {$i < $m3_units} {incr i} {
-    lappend units [list M3[expr {$m3_units > 1 ? [format %c [expr {65 + $i}]] : ""}] x3]
+# Each string is cut into pairs of neighbours in series. A pair's first device
+# sits in the lower half and its second in the mirrored row of the upper half,
+# so every string has its centroid at the middle of the array. M3 pairs are
+# spread evenly among the M2 pairs.
+proc spread {many few n_many n_few} {
+    set total [expr {$n_many + $n_few}]
+    set placed 0
+    set order {}
+    for {set i 0} {$i < $total} {incr i} {
+        if {$placed < $n_few && ($i + 0.5) * $n_few >= ($placed + 0.5) * $total} {
+            lappend order $few
+            incr placed
+        } else {
+            lappend order $many
+        }
+    }
+    return $order
 }
 
-set gate_top [expr {$mirror_w / 2.0 + 0.275}]
+set half     [expr {max($mirror_l, $ib_l, $m7_l) / 2.0}]
+set n_pitch  [expr {$mirror_w + $row_gap}]
+set bus_y    -2.5
+set m2_pairs [expr {$m2_units * $m2_series / 2}]
+set m3_pairs [expr {$m3_units * $m3_series / 2}]
+set n_pairs  [expr {$m2_pairs + $m3_pairs}]
+set n_rows   [expr {2 * $n_pairs + 2}]
+set n_top    [expr {$n_rows * $n_pitch}]
+set tap_row  [expr {$n_rows / 2 * $n_pitch}]
+
+# The upper half is raised by one pitch for a substrate tap across the middle,
+# because the far rows were more than 15 um from a tap (LU.2).
+proc row_y {row} {
+    global n_rows n_pitch
+    expr {($row < $n_rows / 2 ? $row : $row + 1) * $n_pitch}
+}
+
+set next(M2) 0
+set next(M3) 0
+set pair_index 0
+foreach kind [spread M2 M3 $m2_pairs $m3_pairs] {
+    set units  [set [string tolower $kind]_units]
+    set series [set [string tolower $kind]_series]
+    set string [expr {$next($kind) % $units}]
+    set first  [expr {2 * ($next($kind) / $units)}]
+    incr next($kind)
+    incr pair_index
+    set prefix $kind[format %c [expr {65 + $string}]]
+    set drain  [expr {$kind eq "M2" ? "x" : "x3"}]
+    foreach position {0 1} row [list $pair_index [expr {$n_rows - 1 - $pair_index}]] {
+        # Device k of a string runs from node k-1 to node k; its upper node is
+        # on the right for odd k, so each inner node has both ends on one side.
+        set k [expr {$first + $position + 1}]
+        set upper [expr {$k == 1 ? $drain : "${prefix}_[expr {$k - 1}]"}]
+        set lower [expr {$k == $series ? "vss" : "${prefix}_$k"}]
+        if {$k % 2} {
+            set side($row) [list $lower $upper]
+        } else {
+            set side($row) [list $upper $lower]
+        }
+        set device($row) $prefix$k
+    }
+}
+set side([expr {$n_rows - 1}]) {{} vss}
+
+# terminal rows of every net, left and right
+foreach row [array names side] {
+    foreach net $side($row) edge {left right} {
+        if {$net ne ""} {
+            lappend rows($edge,$net) [row_y $row]
+        }
+    }
+}
+
+# Tracks are metal2 columns and stubs metal1 rows. Nets whose spans do not
+# overlap share a column; the shortest spans take the inner columns.
+foreach edge {left right} {
+    set spans {}
+    foreach key [array names rows $edge,*] {
+        set net [lindex [split $key ,] 1]
+        set ys [lsort -real $rows($key)]
+        set lo [expr {$net eq "vss" ? $bus_y : [lindex $ys 0]}]
+        set hi [lindex $ys end]
+        lappend spans [list $net $lo $hi]
+    }
+    set columns {}
+    foreach span [lsort -command {apply {{a b} {
+            expr {([lindex $a 2] - [lindex $a 1]) < ([lindex $b 2] - [lindex $b 1]) ? -1 : 1}}}} $spans] {
+        lassign $span net lo hi
+        set index 0
+        foreach used $columns {
+            set free 1
+            foreach other $used {
+                if {$lo <= [lindex $other 1] + 1.0 && $hi >= [lindex $other 0] - 1.0} { set free 0 }
+            }
+            if {$free} { break }
+            incr index
+        }
+        if {$index == [llength $columns]} { lappend columns {} }
+        lset columns $index [concat [lindex $columns $index] [list [list $lo $hi]]]
+        set track($edge,$net) [list $index $lo $hi]
+    }
+    set n_columns($edge) [llength $columns]
+}
+
+set track_in   [expr {$half + 1.0}]
+set track_out  [expr {$half + 2.0}]
+set right_edge [expr {$track_in + ($n_columns(right) - 1) * $track_pitch}]
+set m1_x       [expr {$right_edge + 2.5}]
+set drive_x    [expr {$m1_x + 1.5}]
+set y_x        [expr {$m1_x + 3.0}]
+set bar_x      [expr {$m1_x + 5.3}]
+set edge_left  [expr {-$track_in - $n_columns(left) * $track_pitch - 1.0}]
+set cap_plate  [expr {$cap_side + 0.4}]
+set gate_top   [expr {$mirror_w / 2.0 + 0.275}]
+
+# devices, stubs and gate vias
 mos nfet_01v8_lvt MD0 0 0 $mirror_w $mirror_l
 tie_dummy 0 0 $mirror_w $mirror_l 0.39
 mos nfet_01v8_lvt MD1 0 $n_top $mirror_w $mirror_l
 tie_dummy 0 $n_top $mirror_w $mirror_l 0.39
-stub 0 $n_top $mirror_l 1 $track_out
-via via1 $track_out $n_top
-
-set x_rows {}
-set x3_rows {}
-for {set k 0} {$k < $n_units} {incr k} {
-    lassign [lindex $units $k] name drain
-    set upper [expr {($k + 1) * $n_pitch}]
-    set lower [expr {($n_rows - 2 - $k) * $n_pitch}]
-    mos nfet_01v8_lvt ${name}T 0 $upper $mirror_w $mirror_l
-    mos nfet_01v8_lvt ${name}B 0 $lower $mirror_w $mirror_l
-
-    # mid node on its own track, nested with the outer units outermost
-    set track [expr {-$track_in - ($n_units - 1 - $k) * $track_pitch}]
-    foreach y [list $upper $lower] {
-        stub 0 $y $mirror_l -1 $track
-        via via1 $track $y
-        via via1 0 [expr {$y + $gate_top}]
+for {set row 1} {$row < $n_rows - 1} {incr row} {
+    set y [row_y $row]
+    mos nfet_01v8_lvt $device($row) 0 $y $mirror_w $mirror_l
+    via via1 0 [expr {$y + $gate_top}]
+}
+foreach key [array names track] {
+    lassign [split $key ,] edge net
+    lassign $track($key) index lo hi
+    set sign [expr {$edge eq "left" ? -1 : 1}]
+    set x [expr {$sign * ($track_in + $index * $track_pitch)}]
+    set column($edge,$net) $x
+    rect metal2 [expr {$x - 0.2}] [expr {$lo - 0.2}] [expr {$x + 0.2}] [expr {$hi + 0.2}]
+    foreach y $rows($key) {
+        stub 0 $y $mirror_l $sign $x
+        via via1 $x $y
     }
-    rect metal2 [expr {$track - 0.2}] [expr {$upper - 0.2}] [expr {$track + 0.2}] [expr {$lower + 0.2}]
-
-    # lower source to vss
-    stub 0 $lower $mirror_l 1 $track_out
-    via via1 $track_out $lower
-    if {$drain eq "x"} {
-        stub 0 $upper $mirror_l 1 $track_in
-        via via1 $track_in $upper
-        lappend x_rows $upper
-    } else {
-        stub 0 $upper $mirror_l 1 $x3_x
-        lappend x3_rows $upper
-    }
+    if {$net eq "vss"} { via via1 $x $bus_y }
 }
 
-# x track, vss track and the gate line
-set x_lo [lindex $x_rows 0]
-set x_hi [lindex $x_rows end]
-rect metal2 [expr {$track_in - 0.2}] [expr {$x_lo - 0.2}] [expr {$track_in + 0.2}] [expr {$x_hi + 0.2}]
-rect metal2 [expr {$track_out - 0.2}] [expr {$bus_y - 0.2}] [expr {$track_out + 0.2}] [expr {$n_top + 0.2}]
-via via1 $track_out $bus_y
+# a_gate line
 rect metal2 -0.2 [expr {$bus_y - 1.0}] 0.2 [expr {$n_top - $n_pitch + $gate_top + 0.2}]
 
 # substrate taps, tied to the dummies
 tap p $edge_left [expr {$bar_x + 3.0 + $cap_plate + 0.5}] $bus_y
 tap p [expr {-$half - 0.4}] [expr {$half + 0.4}] [expr {$n_top + $mirror_w / 2.0 + 1.1}]
+tap p [expr {-$half - 0.4}] [expr {$half + 0.4}] $tap_row
+rect metal1 [expr {$half}] [expr {$tap_row - 0.2}] $column(right,vss) [expr {$tap_row + 0.2}]
+via via1 $column(right,vss) $tap_row
 set sd [expr {$mirror_l / 2.0 + 0.26}]
 rect metal1 [expr {-$sd}] $bus_y [expr {-$sd + 0.36}] 0
 rect metal1 [expr {$sd - 0.36}] $n_top $sd [expr {$n_top + $mirror_w / 2.0 + 1.1}]
@@ -192,19 +261,17 @@ rect metal1 [expr {$sd - 0.36}] $n_top $sd [expr {$n_top + $mirror_w / 2.0 + 1.1
 # M1 and MC3 beside the array
 # ----------------------------------------------------------------------------
 
-set x_exit [lindex $x_rows [expr {[llength $x_rows] / 2}]]
-set m1_y   $x_exit
-set mc3_y  [expr {$m1_y + $m1_w / 2.0 + $mc3_w / 2.0 + 1.5}]
+# M1 sits level with the lowest x row and MC3 with the highest x3 row, and
+# the source stub of that row runs on under the outer tracks.
+set m1_y  [lindex [lsort -real $rows(right,x)] 0]
+set mc3_y [lindex [lsort -real $rows(right,x3)] end]
+if {$mc3_y - $m1_y < ($m1_w + $mc3_w) / 2.0 + 1.5} {
+    error "MC3 row at $mc3_y um is too close above M1 at $m1_y um"
+}
 mos nfet_01v8_lvt M1  $m1_x $m1_y  $m1_w  $m1_l
 mos nfet_01v8_lvt MC3 $m1_x $mc3_y $mc3_w $mc3_l
-
-# x to the M1 source
-stub 0 $x_exit $mirror_l 1 [expr {$m1_x - $m1_l / 2.0 - 0.145}]
-
-# x3 to the MC3 source
-set x3_lo [lindex $x3_rows 0]
-rect metal1 [expr {$x3_x - 0.2}] [expr {$x3_lo - 0.2}] [expr {$x3_x + 0.2}] [expr {max([lindex $x3_rows end], $mc3_y) + 0.2}]
-stub $m1_x $mc3_y $mc3_l -1 $x3_x
+stub 0 $m1_y  $mirror_l 1 [expr {$m1_x - $m1_l / 2.0 - 0.145}]
+stub 0 $mc3_y $mirror_l 1 [expr {$m1_x - $mc3_l / 2.0 - 0.145}]
 
 # vgg between the two gates
 set vgg_lo [expr {$m1_y + $m1_w / 2.0 + 0.275}]
@@ -213,7 +280,12 @@ via via1 $m1_x $vgg_lo
 via via1 $m1_x $vgg_hi
 rect metal2 [expr {$m1_x - 0.2}] $vgg_lo [expr {$m1_x + 0.2}] $vgg_hi
 
-# a_drive from the M1 drain up to the PMOS row
+# a_drive from the M1 drain up past the array
+set p_w        [expr {max($ib_w, $m7_w)}]
+set p_pitch    [expr {$p_w + $row_gap}]
+set p_rows     [expr {$ib_units + $m7_units + 2}]
+set p_base     [expr {$n_top + $mirror_w / 2.0 + 7.0}]
+set p_top      [expr {$p_base + ($p_rows - 1) * $p_pitch}]
 set drive_turn [expr {$p_base - $p_pitch / 2.0 - 2.2}]
 stub $m1_x $m1_y $m1_l 1 $drive_x
 via via1 $drive_x $m1_y
@@ -226,20 +298,7 @@ rect metal2 [expr {$track_out - 0.2}] [expr {$drive_turn - 0.2}] [expr {$drive_x
 
 # Half of each device kind is spread evenly over the lower half and mirrored
 # into the upper half. An odd device sits in the middle.
-set half_ib [expr {$ib_units / 2}]
-set half_m7 [expr {$m7_units / 2}]
-set lower_half {}
-set n_half [expr {$half_ib + $half_m7}]
-set placed_m7 0
-for {set i 0} {$i < $n_half} {incr i} {
-    if {$half_m7 > 0 && $placed_m7 < $half_m7 && \
-            ($i + 0.5) * $half_m7 >= ($placed_m7 + 0.5) * $n_half} {
-        lappend lower_half M7
-        incr placed_m7
-    } else {
-        lappend lower_half IB
-    }
-}
+set lower_half [spread IB M7 [expr {$ib_units / 2}] [expr {$m7_units / 2}]]
 set middle {}
 if {$ib_units % 2} { lappend middle IB }
 if {$m7_units % 2} { lappend middle M7 }
@@ -350,7 +409,7 @@ via via3 $bar_x $y_route
 
 pin vdd     metal2 [expr {-$track_in}] $p_top                  1
 pin vss     metal1 [expr {$edge_left + 1.0}] $bus_y            2
-pin x       metal2 $track_in $x_lo                             3
+pin x       metal2 $column(right,x) $m1_y                     3
 pin a_drive metal2 $drive_x $drive_turn                        4
 pin a_gate  metal2 0 [expr {$bus_y - 0.8}]                     5
 pin vgg     metal2 $m1_x [expr {($vgg_lo + $vgg_hi) / 2.0}]    6
