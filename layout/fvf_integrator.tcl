@@ -25,6 +25,8 @@ set cap_side     22.5
 # pitches (um)
 set row_gap      1.5
 set track_pitch  0.9
+
+# output
 set out          build/layout
 
 # ----------------------------------------------------------------------------
@@ -86,6 +88,22 @@ proc tie_dummy {x y w l gate_out} {
     rect metal1 [expr {$x + $in}] [expr {$y - $top}] [expr {$x + $sd}] [expr {$y + $top}]
 }
 
+# n_few copies of few spread evenly among n_many copies of many
+proc spread {many few n_many n_few} {
+    set total [expr {$n_many + $n_few}]
+    set placed 0
+    set order {}
+    for {set i 0} {$i < $total} {incr i} {
+        if {$placed < $n_few && ($i + 0.5) * $n_few >= ($placed + 0.5) * $total} {
+            lappend order $few
+            incr placed
+        } else {
+            lappend order $many
+        }
+    }
+    return $order
+}
+
 # stub from a source or drain column (side -1 left, +1 right) out to x_end
 proc stub {x y l side x_end} {
     set edge [expr {$x + $side * ($l / 2.0 + 0.145)}]
@@ -105,25 +123,7 @@ snap internal
 # M2 and M3 array, common centroid in y
 # ----------------------------------------------------------------------------
 
-# Each string is cut into pairs of neighbours in series. A pair's first device
-# sits in the lower half and its second in the mirrored row of the upper half,
-# so every string has its centroid at the middle of the array. M3 pairs are
-# spread evenly among the M2 pairs.
-proc spread {many few n_many n_few} {
-    set total [expr {$n_many + $n_few}]
-    set placed 0
-    set order {}
-    for {set i 0} {$i < $total} {incr i} {
-        if {$placed < $n_few && ($i + 0.5) * $n_few >= ($placed + 0.5) * $total} {
-            lappend order $few
-            incr placed
-        } else {
-            lappend order $many
-        }
-    }
-    return $order
-}
-
+# array geometry
 set half     [expr {max($mirror_l, $ib_l, $m7_l) / 2.0}]
 set n_pitch  [expr {$mirror_w + $row_gap}]
 set bus_y    -2.5
@@ -141,6 +141,10 @@ proc row_y {row} {
     expr {($row < $n_rows / 2 ? $row : $row + 1) * $n_pitch}
 }
 
+# Each string is cut into pairs of neighbours in series. A pair's first device
+# sits in the lower half and its second in the mirrored row of the upper half,
+# so every string has its centroid at the middle of the array. M3 pairs are
+# spread evenly among the M2 pairs.
 set next(M2) 0
 set next(M3) 0
 set pair_index 0
