@@ -42,25 +42,25 @@ core: netlists $(LAYOUT)
 
 # ---- benches ---------------------------------------------------------------
 
-typ: netlists
+typ: netlists $(LAYOUT)
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 0
 
 BENCHES := dc3 range overload noise fvf_loop mirror power testmode comparator_tran iref_dac_tran input_stage_dc
 
-corners: netlists
+corners: netlists $(LAYOUT)
 	rm -rf build/corners
 	ONLY="$(CORNER)" bench/sweep.sh corners build/corners $(BENCHES)
 	$(PYTHON) -m hensd.crossings build/corners build/corners.rst --title "hensd corner runs"
 	@cat build/corners.rst
 	@! ls build/corners/*.failed 2>/dev/null
 
-mc: netlists
+mc: netlists $(LAYOUT)
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 8
 
 # Each block's shortest bench once at each crossing of the corners, outside CI
 CROSSING_BENCHES := comparator_tran iref_dac_tran input_stage_dc mirror fvf_loop range
 
-crossings: netlists
+crossings: netlists $(LAYOUT)
 	rm -rf build/crossings
 	bench/sweep.sh crossings build/crossings $(CROSSING_BENCHES)
 	$(PYTHON) -m hensd.crossings build/crossings doc/crossings.rst
