@@ -29,6 +29,7 @@ GROUPS = (
     ("IB",                re.compile(r"^fvf\.mib")),
     ("M1",                re.compile(r"^fvf\.m1$")),
     ("MC3",               re.compile(r"^fvf\.mc3$")),
+    ("core, extracted",   re.compile(r"^fvf\.")),
     ("DAC",               re.compile(r"^dac\.")),
     ("vgg and vcm stack", re.compile(r"^bias\.(ma|mb|mpg)$")),
     ("ibias diode",       re.compile(r"^bias\.mpd")),

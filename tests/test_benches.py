@@ -128,10 +128,11 @@ def test_device_parts(cases):
 
 def test_group_parts():
     parts = {"fvf.m3a1": (1.0, 2.0), "fvf.m3b4": (3.0, 4.0), "fvf.m1": (5.0, 0.0),
-             "bias.ma": (1.0, 1.0), "bias.mpc1": (2.0, 0.0), "fvf.x17": (1.0, 0.0)}
+             "bias.ma": (1.0, 1.0), "bias.mpc1": (2.0, 0.0), "fvf.x17": (1.0, 0.0),
+             "top.r3": (1.0, 0.0)}
     assert noise_bench.group_parts(parts) == {
         "M3": (4.0, 6.0), "M1": (5.0, 0.0), "vgg and vcm stack": (1.0, 1.0),
-        "other bias": (2.0, 0.0), "fvf.x17": (1.0, 0.0)}
+        "other bias": (2.0, 0.0), "core, extracted": (1.0, 0.0), "top.r3": (1.0, 0.0)}
 
 
 def test_thermal_and_flicker_figures(cases, tmp_path, capsys):
