@@ -46,23 +46,33 @@ typ: netlists $(LAYOUT)
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 0
 
 BENCHES := dc3 range overload noise fvf_loop mirror power testmode comparator_tran iref_dac_tran input_stage_dc
+comma   := ,
+empty   :=
+space   := $(empty) $(empty)
 
 corners: netlists $(LAYOUT)
-	rm -rf build/corners
-	ONLY="$(CORNER)" bench/sweep.sh corners build/corners $(BENCHES)
-	$(PYTHON) -m hensd.crossings build/corners build/corners.rst --title "hensd corner runs"
-	@cat build/corners.rst
-	@! ls build/corners/*.failed 2>/dev/null
+	signoff sim $(CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(CORNER))) \
+	  --samples 0 -j 6 --out build/corners/all
 
 mc: netlists $(LAYOUT)
-	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 8
+	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 8 -j 6 --out build/mc
 
-# Each block's shortest bench once at each crossing of the corners, outside CI
+# Each block's shortest bench once at each crossing of the corners, outside
+# CI. The supply crossings cross a locked corner; the passive ones are corners
+# of bench/crossings.toml.
 CROSSING_BENCHES := comparator_tran iref_dac_tran input_stage_dc mirror fvf_loop range
+CROSSING_RUN     := signoff sim --samples 0 -j 3
 
 crossings: netlists $(LAYOUT)
 	rm -rf build/crossings
-	bench/sweep.sh crossings build/crossings $(CROSSING_BENCHES)
+	-$(CROSSING_RUN) $(CONFIG) $(CROSSING_BENCHES) --corner ss_1v62_m20 --at vdd=1.98 \
+	  --out build/crossings/ss_1v62_m20_at_1v98 > /dev/null
+	-$(CROSSING_RUN) $(CONFIG) $(CROSSING_BENCHES) --corner ff_1v98_85 --at vdd=1.62 \
+	  --out build/crossings/ff_1v98_85_at_1v62 > /dev/null
+	-$(CROSSING_RUN) bench/crossings.toml $(CROSSING_BENCHES) --corner ss_1v62_m20_rc_high \
+	  --out build/crossings/ss_1v62_m20_rc_high > /dev/null
+	-$(CROSSING_RUN) bench/crossings.toml $(CROSSING_BENCHES) --corner ff_1v98_85_rc_low \
+	  --out build/crossings/ff_1v98_85_rc_low > /dev/null
 	$(PYTHON) -m hensd.crossings build/crossings doc/crossings.rst
 
 # ---- tests -----------------------------------------------------------------

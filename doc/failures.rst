@@ -141,3 +141,44 @@ is not covered.
 
 A dump diode of W = 4 um, L = 1 um sat at 0.47 V with 1 uA at tt_1v80_27,
 above the middle of the range of X. W = 16 um gives 0.41 V.
+
+1.14 Input noise, fourth attempt
+--------------------------------
+
+M3 is now two strings of four W = 1 um, L = 20 um units in parallel. It keeps
+the W/L of one M2 unit, so the ratio stays 3:1, and it has four times the gate
+area, so its flicker noise power falls by four. The noise bench read
+55.8 uVrms at tt_1v80_27 and 65.7 uVrms at ff_1v98_85 on the schematic
+(.noise estimate), against 68.7 uVrms and 79.5 uVrms before. The extra gate
+area at node A lowers the FVF crossover from 0.76 to 0.96 MHz to 0.46 to
+0.57 MHz at ff_1v98_85, and the phase margin rises from 75 to 85 degrees.
+
+The thermal parts alone now give 42.9 uVrms at tt_1v80_27 and 52.9 uVrms at
+ff_1v98_85, with M3 (29.6 uVrms at ff), M7 (28.7) and M2 (19.1) the largest.
+Their current noise follows their gm at a fixed current, and their overdrive
+is set by headroom (X at ff_1v98_85 for M2 and M3, 0.13 V of margin at
+ss_1v62_m20 for M7), so more gate area cannot take the figure below 40 uVrms.
+The levers left unused and why:
+
+- M2 with four times the gate area would lower the crossover to about
+  0.2 MHz, which the DAC transition charge cannot afford.
+- IB of 0.75 uA needs a current unit of 1/12 uA to keep M7 at (IB + IREF)/3,
+  and it lets M1 cut off when the DAC current enters X.
+- Longer IB, M7 and DAC units raise their overdrive past the headroom at
+  ss_1v62_m20, and their flicker shares are 5 %, 19 % and 4 % of the total.
+- R below 400 kOhm with every current scaled lowers every term as the square
+  root of R, about 9 % at 330 kOhm, for about 1.1 uW more supply power, and
+  changes ibias, vref and every unit.
+
+The noise row stays pending with its best figure.
+
+1.15 Spacing and latch-up rules in the drawn core
+-------------------------------------------------
+
+The first drawing of fvf_integrator failed Magic's rules met1.2, where the
+n-tap metal stopped 0.1 um short of the dummy tie, and capm.11, where the
+metal3 of y came 0.84 um from a MIM plate against 1.34 um. The taps were
+widened by 0.4 um at each end and the capacitors moved 1 um out. With M3 in
+two strings of four the array grew to 16 rows, and the middle rows lay more
+than 15 um from a substrate tap (LU.2). A tap row now crosses the middle of
+the array and is tied to the vss track.
