@@ -12,15 +12,23 @@ xdac    vdd vss ibias vpc bit_q bit_qb x              iref_dac
 
 * decision on the rising clk edge, retimed on the falling edge
 xcmp    vdd vss clk_c vref y q qb                     comparator
-xckinv  clk   vss vss vdd vdd clk_b                   sky130_fd_sc_hd__clkinv_1
-xckbuf  clk_b vss vss vdd vdd clk_d                   sky130_fd_sc_hd__clkinv_1
 
 * The SR latch can pulse q for about a nanosecond as the StrongARM starts to
-* decide. The comparator clock is delayed so that the flop's slave latch has
-* closed on the rising clk edge before that pulse arrives.
-xckdly  clk_d vss vss vdd vdd clk_c                   sky130_fd_sc_hd__dlygate4sd3_1
-xretime clk_b q vss vss vdd vdd bit_q bit_qb          sky130_fd_sc_hd__dfxbp_1
-xout    bit_q vss vss vdd vdd bit                     sky130_fd_sc_hd__buf_1
+* decide, so the flop's slave latch must be shut well before then. The flop
+* is clocked by a short pulse on clk_r at the falling clk edge, which shuts
+* the slave latch half a period ahead of the next decision.
+
+* comparator clock, and through its fall the end of the clk_r pulse
+xckdly1 clk     vss vss vdd vdd clk_e                 sky130_fd_sc_hd__dlygate4sd3_1
+xckdly2 clk_e   vss vss vdd vdd clk_c                 sky130_fd_sc_hd__dlygate4sd3_1
+
+* clk_r = clk low and clk_c still high, 0.7 ns to 0.95 ns wide, over three
+* times the shortest clock pulse that the flop takes at ss_1v62_m20 (0.24 ns)
+xckgate clk     clk_c vss vss vdd vdd clk_r           sky130_fd_sc_hd__and2b_1
+
+* captures q on the rising edge of clk_r
+xretime clk_r   q vss vss vdd vdd bit_q bit_qb        sky130_fd_sc_hd__dfxbp_1
+xout    bit_q   vss vss vdd vdd bit                   sky130_fd_sc_hd__buf_1
 
 * estimated wire loads
 cw_x     x      vss  30f
@@ -30,9 +38,9 @@ cw_vgg   vgg    vss  15f
 cw_vref  vref   vss  20f
 cw_vpb   ibias  vss  30f
 cw_vpc   vpc    vss  20f
-cw_clkb  clk_b  vss  10f
 cw_clkc  clk_c  vss  10f
-cw_clkd  clk_d  vss  5f
+cw_clke  clk_e  vss  5f
+cw_clkr  clk_r  vss  10f
 cw_bitq  bit_q  vss  10f
 cw_bitqb bit_qb vss  10f
 
