@@ -22,7 +22,7 @@ xcmp    vdd vss clk_c vref y q qb                     comparator
 xckdly1 clk     vss vss vdd vdd clk_e                 sky130_fd_sc_hd__dlygate4sd3_1
 xckdly2 clk_e   vss vss vdd vdd clk_c                 sky130_fd_sc_hd__dlygate4sd3_1
 
-* clk_r = clk low and clk_c still high, 0.7 ns to 0.95 ns wide, over three
+* clk_r = clk low and clk_c still high, 0.67 ns to 0.95 ns wide, over three
 * times the shortest clock pulse that the flop takes at ss_1v62_m20 (0.24 ns)
 xckgate clk     clk_c vss vss vdd vdd clk_r           sky130_fd_sc_hd__and2b_1
 
