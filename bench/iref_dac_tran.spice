@@ -1,65 +1,109 @@
 iref_dac transient testbench
 * ------------------------------------------------------------------------------
-* iref_dac_tran.spice   DAC current, leakage, dump level and glitch charge
+* iref_dac_tran.spice   DAC into the FVF summing node
 * ------------------------------------------------------------------------------
 
-.option num_threads=1
+* The integrator current is a few tenths of a microamp integrated over 7 us,
+* and the default reltol would leave about 1 fC of error in it, so the
+* tolerance is tightened. gmin is lowered so that the leakage reads the
+* devices, not the 1 pA of gmin.
+.option num_threads=1 reltol=1e-5 gmin=1e-15
+.param  period = 390.625n
 
-* gmin is lowered so that the leakage reads the devices, not the 1 pA of gmin
-.option gmin=1e-15
-
+* ------------------------------------------------------------------------------
 * supply and bias
-vdd   vdd 0 pwl(0 0 2u {vdd})
-vss   vss 0 0
-ibias vpb vss pwl(0 0 2u 0.5u)
-xbias1 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias2 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vpc   vpc vss pwl(0 0 2u {vdd-1.4})
+* ------------------------------------------------------------------------------
 
+vsupply vdd     0       pwl(0 0 5u {vdd})
+vss     vss     0       0
+ibias   ibias   vss     pwl(0 0 5u 0.5u)
+
+* ------------------------------------------------------------------------------
+* summing node
+* ------------------------------------------------------------------------------
+
+xbias   vdd vss ibias vpc vgg vcm vref                bias_gen
+xinput  vdd vss vin test x                            input_stage
+xfvf    vdd vss x a a vgg ibias y                     fvf_integrator
+xdac    vdd vss ibias vpc bit bit_b x_dac iref_dac
+vdacx   x_dac   x       0
+
+* sensor at vcm through its own impedance, tap off
+evcm    vin_src vss     vcm vss 1
+rsource vin_src vin     2k
+csource vin     vss     2p
+vtest   test_src vss    0
+rtest   test_src test   1k
+
+* Y is held at vref so that the integrator current can be read in vy.
+ey      y_src   vss     vref vss 1
+vy      y_src   y_hold  0
+ry      y_hold  y       1k
+
+* estimated wire loads as at the top level
+cw_x     x      vss  30f
+cw_a     a      vss  15f
+cw_y     y      vss  20f
+cw_vgg   vgg    vss  15f
+cw_vref  vref   vss  20f
+cw_vpb   ibias  vss  30f
+cw_vpc   vpc    vss  20f
+cw_bitq  bit    vss  10f
+cw_bitqb bit_b  vss  10f
+
+* ------------------------------------------------------------------------------
 * clock and bit pattern through kit cells
-* The flop samples on the falling edge of clock_in, at 3 us plus whole periods.
-* data_in is the inverse of the wanted bit and moves half a period early.
-vclock clock_in vss pulse({vdd} 0 3u 1n 1n 194.3125n 390.625n)
-vdata  data_in  vss pwl(0 0
-+ 5929.688n 0      5930.688n {vdd}  9054.688n {vdd}  9055.688n 0
-+ 9445.312n 0      9446.312n {vdd}  9835.938n {vdd}  9836.938n 0
-+ 10226.562n 0     10227.562n {vdd} 11007.812n {vdd} 11008.812n 0
-+ 11789.062n 0     11790.062n {vdd} 12960.938n {vdd} 12961.938n 0
-+ 14132.812n 0     14133.812n {vdd} 14523.438n {vdd} 14524.438n 0
-+ 14914.062n 0     14915.062n {vdd} 15304.688n {vdd} 15305.688n 0
-+ 15695.312n 0     15696.312n {vdd} 16085.938n {vdd} 16086.938n 0)
-xclock clock_in vss vss vdd vdd clock sky130_fd_sc_hd__clkinv_1
-xdata  data_in  vss vss vdd vdd data  sky130_fd_sc_hd__inv_1
-xflop  clock data vss vss vdd vdd bit bit_b sky130_fd_sc_hd__dfxbp_1
+* ------------------------------------------------------------------------------
 
-* switched DAC into a 5 kOhm summing node
-xdac   vdd vss vpb vpc bit bit_b x iref_dac
-rx     x xhold 5k
-vxhold xhold vss 0.4
+* The flop samples on the falling edge of clock_src, at 8 us plus whole
+* periods. data_src is the inverse of the wanted bit and moves half a period
+* early. After 48 clocks with the DAC in the dump, runs of 1, 4 and 16 clocks
+* into X follow, each after 16 clocks in the dump. After 16 clocks into X,
+* runs of 1, 4 and 16 clocks into the dump follow, each after 16 clocks into X.
+vclock  clock_src vss   pulse({vdd} 0 8u 1n 1n {period/2 - 1n} {period})
+rclock  clock_src clock_in 500
+vdata   data_src vss    pwl(0 0
++ 26554.688n 0     26555.688n {vdd}  26945.312n {vdd}  26946.312n 0
++ 33195.312n 0     33196.312n {vdd}  34757.813n {vdd}  34758.813n 0
++ 41007.812n 0     41008.813n {vdd}  47257.813n {vdd}  47258.813n 0
++ 53507.812n 0     53508.812n {vdd}  59757.812n {vdd}  59758.813n 0
++ 60148.438n 0     60149.438n {vdd}  66398.438n {vdd}  66399.438n 0
++ 67960.938n 0     67961.938n {vdd}  74210.938n {vdd}  74211.938n 0
++ 80460.938n 0     80461.938n {vdd})
+rdata   data_src data_in 1k
+xclock  clock_in vss vss vdd vdd clock sky130_fd_sc_hd__clkinv_1
+xdata   data_in  vss vss vdd vdd data  sky130_fd_sc_hd__inv_1
+xflop   clock data vss vss vdd vdd bit bit_b sky130_fd_sc_hd__dfxbp_1
 
-* static DACs, summing node stepped over its range
-vxstep xstep vss pwl(0 0.25 8u 0.25 8.01u 0.4 13u 0.4 13.01u 0.55)
-xon    vdd vss vpb vpc bit_on bit_b_on x_on iref_dac
-ron1   bit_on   vss 10k
-ron2   bit_b_on vdd 10k
-vxon   x_on xstep 0
-xoff   vdd vss vpb vpc bit_off bit_b_off x_off iref_dac
-roff1  bit_off   vdd 10k
-roff2  bit_b_off vss 10k
-vxoff  x_off xstep 0
+* ------------------------------------------------------------------------------
+* static DACs on their own bias, summing node stepped over its range
+* ------------------------------------------------------------------------------
+
+ibias_s  ibias_s vss    pwl(0 0 5u 0.5u)
+xbias_s  vdd vss ibias_s vpc_s vgg_s vcm_s vref_s     bias_gen
+vxstep   xstep   vss    pwl(0 0.25 12u 0.25 12.01u 0.4 17u 0.4 17.01u 0.55)
+xon      vdd vss ibias_s vpc_s bit_on bit_b_on x_on iref_dac
+ron1     bit_on   vss   10k
+ron2     bit_b_on vdd   10k
+vxon     x_on     xstep 0
+xoff     vdd vss ibias_s vpc_s bit_off bit_b_off x_off iref_dac
+roff1    bit_off   vdd  10k
+roff2    bit_b_off vss  10k
+vxoff    x_off    xstep 0
 
 .control
-tran 0.2n 18u 0 1n
+set noaskquit
+save i(vy) i(vdacx) i(vxon) i(vxoff) v(bit) v(x) v(xdac.dump) v(xdac.tail) v(vdd)
+tran 0.2n 87.6u 0 1n
 
-* static current and leakage at x = 0.25, 0.40, 0.55 V
-meas tran on_low   avg i(vxon)  from=7u  to=8u
-meas tran on_mid   avg i(vxon)  from=12u to=13u
-meas tran on_high  avg i(vxon)  from=17u to=18u
-meas tran off_low  avg i(vxoff) from=7u  to=8u
-meas tran off_mid  avg i(vxoff) from=12u to=13u
-meas tran off_high avg i(vxoff) from=17u to=18u
-meas tran dump     avg v(xoff.dump) from=12u to=13u
-meas tran supply   find v(vdd) at=18u
+* ---- static current and leakage at x = 0.25, 0.40, 0.55 V ------------------
+meas tran on_low   avg i(vxon)  from=11u to=12u
+meas tran on_mid   avg i(vxon)  from=16u to=17u
+meas tran on_high  avg i(vxon)  from=21u to=22u
+meas tran off_low  avg i(vxoff) from=11u to=12u
+meas tran off_mid  avg i(vxoff) from=16u to=17u
+meas tran off_high avg i(vxoff) from=21u to=22u
+meas tran supply   find v(vdd) at=22u
 
 let i_on_ua = on_mid*1e6
 let spread = abs(on_low - on_mid)
@@ -75,61 +119,180 @@ if off_high*1e9 > i_leak_na
   let i_leak_na = off_high*1e9
 end
 
-* reference currents of the switched DAC in steady state
+* ---- steady states of the switched DAC -------------------------------------
+* clock k falls at t0 + k T
 let period = 390.625n
-let t_start = 3u
-let t_a = t_start + 5.5*period
-let t_b = t_start + 7.5*period
-let t_c = t_start + 13.5*period
-let t_d = t_start + 15.5*period
-meas tran ref_one  avg i(vxhold) from=$&t_a to=$&t_b
-meas tran ref_zero avg i(vxhold) from=$&t_c to=$&t_d
-
-* glitch charge of each of the 14 transitions
-* Every transition swaps the two states, so the ideal charge over one period
-* centred on the edge is half a period of each reference current. The signed
-* means are split by the edge of bit, positive for extra charge into x.
+let t0 = 8u + 0.5n
 let half = supply/2
-let ideal = (ref_one + ref_zero)*period/2
-let t_edge = t_b
+
+* DAC into X at the end of the 16-clock run, clocks 97 to 100
+let t_from = t0 + 97*period
+let t_to = t0 + 101*period
+meas tran y_feed avg i(vy) from=$&t_from to=$&t_to
+meas tran dac_feed avg i(vdacx) from=$&t_from to=$&t_to
+meas tran x_feed avg v(x) from=$&t_from to=$&t_to
+
+* DAC in the dump after 16 clocks there, clocks 113 to 116
+let t_from = t0 + 113*period
+let t_to = t0 + 117*period
+meas tran y_dump avg i(vy) from=$&t_from to=$&t_to
+meas tran dac_dump avg i(vdacx) from=$&t_from to=$&t_to
+meas tran x_dump avg v(x) from=$&t_from to=$&t_to
+meas tran dump_level avg v(xdac.dump) from=$&t_from to=$&t_to
+
+* dump after 16 clocks with the DAC into X, clock 132
+let t_from = t0 + 132*period
+let t_to = t0 + 133*period
+meas tran dump_idle avg v(xdac.dump) from=$&t_from to=$&t_to
+
+* The DAC current is referred from Y to X by the measured ratio of the two
+* steps, which is -3 for an ideal mirror.
+let x_per_y = (dac_feed - dac_dump)/(y_feed - y_dump)
+
+* ---- same-sign charge by run length ----------------------------------------
+* A run of n clocks leaves the idle state at clock k and returns at k + n.
+* The charge at Y over a window from just before k to 15 clocks after k + n is
+* compared with the idle current over the window plus n whole periods of the
+* step. The idle current is the mean of the clocks just before and just after
+* the window, so that a slow drift of the bias cancels. The difference,
+* referred to X, is the sum of the charges beyond the ideal step of one
+* entering and one leaving transition. The same-sign charge is the mean of
+* the two, half that sum, positive for extra charge into X. A charge that
+* changes sign with the direction of the transition is a delay and cancels in
+* the sum.
+let failed = 0
+compose run_start values 48  65  85  133 150 170
+compose run_length values 1  4   16  1   4   16
+let same_sign = vector(6)
+let step = 0
+repeat 6
+  let k = run_start[step]
+  let n = run_length[step]
+  let t_base = t0 + (k - 1)*period
+  let t_from = t0 + k*period - period/4
+  let t_to = t0 + (k + n + 15)*period
+  let t_after = t_to + period
+  let before = 1
+  let after = 1
+  let charge = 1
+  meas tran before avg i(vy) from=$&t_base to=$&t_from
+  meas tran after avg i(vy) from=$&t_to to=$&t_after
+  meas tran charge integ i(vy) from=$&t_from to=$&t_to
+  if before = 1 or after = 1 or charge = 1
+    let failed = 1
+  end
+  let idle = (before + after)/2
+  if step < 3
+    let run_step = y_feed - idle
+  else
+    let run_step = y_dump - idle
+  end
+  let ideal = idle*(t_to - t_from) + run_step*n*period
+  let same_sign[step] = 1e15*x_per_y*(charge - ideal)/2
+  let step = step + 1
+end
+
+let run1_from_dump = same_sign[0]
+let run4_from_dump = same_sign[1]
+let run16_from_dump = same_sign[2]
+let run1_from_x = same_sign[3]
+let run4_from_x = same_sign[4]
+let run16_from_x = same_sign[5]
+
+let same_sign_fc_run1 = same_sign[0]
+if abs(same_sign[3]) > abs(same_sign[0])
+  let same_sign_fc_run1 = same_sign[3]
+end
+let same_sign_fc_run4 = same_sign[1]
+if abs(same_sign[4]) > abs(same_sign[1])
+  let same_sign_fc_run4 = same_sign[4]
+end
+let same_sign_fc_run16 = same_sign[2]
+if abs(same_sign[5]) > abs(same_sign[2])
+  let same_sign_fc_run16 = same_sign[5]
+end
+let same_sign_fc = vecmax(abs(same_sign))
+
+* ---- glitch charge of the DAC output at each of the 12 transitions ----------
+* The ideal charge over one period centred on the edge of bit is half a
+* period of each steady DAC current.
+let ideal = (dac_feed + dac_dump)*period/2
 let glitch_max = 0
 let rise_sum = 0
 let fall_sum = 0
 let rises = 0
 let count = 0
-repeat 14
-  meas tran edge when v(bit)=$&half cross=1 td=$&t_edge
-  let t_before = edge - period/4
-  let t_from = edge - period/2
-  let t_to = edge + period/2
-  meas tran level find v(bit) at=$&t_before
-  meas tran charge integ i(vxhold) from=$&t_from to=$&t_to
-  let glitch = (charge - ideal)*1e15
-  if abs(glitch) > glitch_max
-    let glitch_max = abs(glitch)
+let step = 0
+repeat 6
+  let k = run_start[step]
+  let n = run_length[step]
+  let t_edge = t0 + k*period - period/4
+  repeat 2
+    let edge = 0
+    let charge = 1
+    meas tran edge when v(bit)=$&half cross=1 td=$&t_edge
+    let t_before = edge - period/4
+    let t_from = edge - period/2
+    let t_to = edge + period/2
+    meas tran level find v(bit) at=$&t_before
+    meas tran charge integ i(vdacx) from=$&t_from to=$&t_to
+    if edge < t_edge or edge > t_edge + period/2 or charge = 1
+      let failed = 1
+    end
+    let glitch = (charge - ideal)*1e15
+    if abs(glitch) > glitch_max
+      let glitch_max = abs(glitch)
+    end
+    if level < half
+      let rise_sum = rise_sum + glitch
+      let rises = rises + 1
+    end
+    if level >= half
+      let fall_sum = fall_sum + glitch
+    end
+    let count = count + 1
+    let t_edge = t0 + (k + n)*period - period/4
   end
-  if level < half
-    let rise_sum = rise_sum + glitch
-    let rises = rises + 1
-  else
-    let fall_sum = fall_sum + glitch
-  end
-  let count = count + 1
-  let t_edge = edge + period/2
+  let step = step + 1
 end
 let glitch_rise_fc = rise_sum/rises
 let glitch_fall_fc = fall_sum/(count - rises)
 
-* figures
-let dump_v = dump
+* ---- figures ---------------------------------------------------------------
+* A failed measure keeps its old value, so no figure is printed after one.
+if failed > 0
+  echo "a measure of the switched DAC failed"
+  quit 1
+end
+
+let i_feed_ua = dac_feed*1e6
+let dump_v = dump_level
+let dump_idle_v = dump_idle
+let dump_below_x_mv = 1e3*(x_dump - dump_level)
+let x_step_mv = 1e3*(x_feed - x_dump)
 echo "i_on_ua = $&i_on_ua"
 echo "i_on_span_pct = $&i_on_span_pct"
 echo "i_leak_na = $&i_leak_na"
+echo "i_feed_ua = $&i_feed_ua"
+echo "x_per_y = $&x_per_y"
+echo "x_step_mv = $&x_step_mv"
+echo "dump_v = $&dump_v"
+echo "dump_idle_v = $&dump_idle_v"
+echo "dump_below_x_mv = $&dump_below_x_mv"
 echo "glitch_fc = $&glitch_max"
 echo "glitch_rise_fc = $&glitch_rise_fc"
 echo "glitch_fall_fc = $&glitch_fall_fc"
-echo "dump_v = $&dump_v"
 echo "transitions = $&count"
+echo "same_sign_fc_run1_from_dump = $&run1_from_dump"
+echo "same_sign_fc_run4_from_dump = $&run4_from_dump"
+echo "same_sign_fc_run16_from_dump = $&run16_from_dump"
+echo "same_sign_fc_run1_from_x = $&run1_from_x"
+echo "same_sign_fc_run4_from_x = $&run4_from_x"
+echo "same_sign_fc_run16_from_x = $&run16_from_x"
+echo "same_sign_fc_run1 = $&same_sign_fc_run1"
+echo "same_sign_fc_run4 = $&same_sign_fc_run4"
+echo "same_sign_fc_run16 = $&same_sign_fc_run16"
+echo "same_sign_fc = $&same_sign_fc"
 .endc
 
 .end
