@@ -81,7 +81,7 @@ xflop   clock data vss vss vdd vdd bit bit_b sky130_fd_sc_hd__dfxbp_1
 
 ibias_s  ibias_s vss    pwl(0 0 5u 0.5u)
 xbias_s  vdd vss ibias_s vpc_s vgg_s vcm_s vref_s     bias_gen
-vxstep   xstep   vss    pwl(0 0.25 12u 0.25 12.01u 0.4 17u 0.4 17.01u 0.55)
+vxstep   xstep   vss    pwl(0 0.25 30u 0.25 30.01u 0.4 55u 0.4 55.01u 0.55)
 xon      vdd vss ibias_s vpc_s bit_on bit_b_on x_on iref_dac
 ron1     bit_on   vss   10k
 ron2     bit_b_on vdd   10k
@@ -97,13 +97,13 @@ save i(vy) i(vdacx) i(vxon) i(vxoff) v(bit) v(x) v(xdac.dump) v(xdac.tail) v(vdd
 tran 0.2n 87.6u 0 1n
 
 * ---- static current and leakage at x = 0.25, 0.40, 0.55 V ------------------
-meas tran on_low   avg i(vxon)  from=11u to=12u
-meas tran on_mid   avg i(vxon)  from=16u to=17u
-meas tran on_high  avg i(vxon)  from=21u to=22u
-meas tran off_low  avg i(vxoff) from=11u to=12u
-meas tran off_mid  avg i(vxoff) from=16u to=17u
-meas tran off_high avg i(vxoff) from=21u to=22u
-meas tran supply   find v(vdd) at=22u
+meas tran on_low   avg i(vxon)  from=29u to=30u
+meas tran on_mid   avg i(vxon)  from=54u to=55u
+meas tran on_high  avg i(vxon)  from=86u to=87u
+meas tran off_low  avg i(vxoff) from=29u to=30u
+meas tran off_mid  avg i(vxoff) from=54u to=55u
+meas tran off_high avg i(vxoff) from=86u to=87u
+meas tran supply   find v(vdd) at=87u
 
 let i_on_ua = on_mid*1e6
 let spread = abs(on_low - on_mid)

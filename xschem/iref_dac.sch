@@ -15,8 +15,8 @@ C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=vpc}
 C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=bit}
 C {devices/ipin.sym} -400 -400 0 0 {name=p6 lab=bit_b}
 C {devices/opin.sym} -400 -360 0 0 {name=p7 lab=x}
-T {unit sources} -200 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -560 0 0 {name=MU1
+T {unit sources} -200 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -680 0 0 {name=MU1
 L=20
 W=1
 nf=1
@@ -30,11 +30,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -590 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -220 -560 0 0 {name=l9 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} -180 -530 0 1 {name=l10 sig_type=std_logic lab=source}
-C {devices/lab_pin.sym} -180 -560 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -560 0 0 {name=MU2
+C {devices/lab_pin.sym} -180 -710 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -220 -680 0 0 {name=l2 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} -180 -650 0 1 {name=l3 sig_type=std_logic lab=source}
+C {devices/lab_pin.sym} -180 -680 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -680 0 0 {name=MU2
 L=20
 W=1
 nf=1
@@ -48,11 +48,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 -590 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 -560 0 0 {name=l13 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 80 -530 0 1 {name=l14 sig_type=std_logic lab=source}
-C {devices/lab_pin.sym} 80 -560 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -560 0 0 {name=MU3
+C {devices/lab_pin.sym} 80 -710 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 -680 0 0 {name=l6 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 80 -650 0 1 {name=l7 sig_type=std_logic lab=source}
+C {devices/lab_pin.sym} 80 -680 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -680 0 0 {name=MU3
 L=20
 W=1
 nf=1
@@ -66,11 +66,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 -590 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 -560 0 0 {name=l17 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 340 -530 0 1 {name=l18 sig_type=std_logic lab=source}
-C {devices/lab_pin.sym} 340 -560 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -560 0 0 {name=MU4
+C {devices/lab_pin.sym} 340 -710 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 -680 0 0 {name=l10 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 340 -650 0 1 {name=l11 sig_type=std_logic lab=source}
+C {devices/lab_pin.sym} 340 -680 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -680 0 0 {name=MU4
 L=20
 W=1
 nf=1
@@ -84,13 +84,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 600 -590 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 560 -560 0 0 {name=l21 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 600 -530 0 1 {name=l22 sig_type=std_logic lab=source}
-C {devices/lab_pin.sym} 600 -560 0 1 {name=l23 sig_type=std_logic lab=vdd}
-T {project unit W=1 L=20, Vov near 0.5 V at 0.25 uA for matching and 1/f noise} -200 -480 0 0 0.25 0.25 {}
-T {cascode} -200 -390 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -320 0 0 {name=MC
+C {devices/lab_pin.sym} 600 -710 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 560 -680 0 0 {name=l14 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 600 -650 0 1 {name=l15 sig_type=std_logic lab=source}
+C {devices/lab_pin.sym} 600 -680 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {project unit W=1 L=20, Vov near 0.5 V at 0.25 uA for matching and 1/f noise} -200 -600 0 0 0.25 0.25 {}
+T {cascode} -200 -500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -420 0 0 {name=MC
 L=2
 W=2
 nf=1
@@ -104,14 +104,33 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -350 0 1 {name=l24 sig_type=std_logic lab=source}
-C {devices/lab_pin.sym} -220 -320 0 0 {name=l25 sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} -180 -290 0 1 {name=l26 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -180 -320 0 1 {name=l27 sig_type=std_logic lab=vdd}
-T {W=2 L=2, Vsg 0.62 V to 0.90 V over corners, so vpc = vdd - 1.4 V sits mid-window} -50 -330 0 0 0.25 0.25 {}
-T {steering} -200 -210 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -140 0 0 {name=MSX
+C {devices/lab_pin.sym} -180 -450 0 1 {name=l17 sig_type=std_logic lab=source}
+C {devices/lab_pin.sym} -220 -420 0 0 {name=l18 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} -180 -390 0 1 {name=l19 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -180 -420 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {W=2 L=2, Vsg 0.62 V to 0.90 V over corners, so vpc = vdd - 1.4 V sits mid-window} -50 -430 0 0 0.25 0.25 {}
+T {steering} -200 -300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -220 0 0 {name=MSX
 L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 -250 0 1 {name=l21 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -220 -220 0 0 {name=l22 sig_type=std_logic lab=bit}
+C {devices/lab_pin.sym} -180 -190 0 1 {name=l23 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} -180 -220 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {W=2 L=0.5, twice the width of MSD at a quarter of its length, so the tail sits 0.2 V lower while the DAC feeds X} -50 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -220 0 0 {name=MSD
+L=2
 W=1
 nf=1
 mult=1
@@ -124,34 +143,19 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -170 0 1 {name=l28 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -220 -140 0 0 {name=l29 sig_type=std_logic lab=bit}
-C {devices/lab_pin.sym} -180 -110 0 1 {name=l30 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} -180 -140 0 1 {name=l31 sig_type=std_logic lab=vdd}
-T {W=1 L=0.5, about 4 fF of gate, under 1 fC a transition} -50 -150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -140 0 0 {name=MSD
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 -170 0 1 {name=l32 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 540 -140 0 0 {name=l33 sig_type=std_logic lab=bit_b}
-C {devices/lab_pin.sym} 580 -110 0 1 {name=l34 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 580 -140 0 1 {name=l35 sig_type=std_logic lab=vdd}
-T {matches MSX so that the tail stays put} 710 -150 0 0 0.25 0.25 {}
-T {dump diode} 560 -30 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 40 0 0 {name=MD
+C {devices/lab_pin.sym} 580 -250 0 1 {name=l25 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 540 -220 0 0 {name=l26 sig_type=std_logic lab=bit_b}
+C {devices/lab_pin.sym} 580 -190 0 1 {name=l27 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 580 -220 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {W=1 L=2, raises the tail to about 0.88 V in the dump state, inside the saturation of MC} 710 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -40 0 0 {name=CT model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -70 0 1 {name=l29 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -200 -10 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {3.8 x 3.8 um, about 35 fF with the tail parasitics. The tail falls 0.2 V as the DAC enters X and returns about 7 fC, which the FVF loses at every pair of transitions while M1 nearly cuts off} -150 -30 0 0 0.25 0.25 {}
+T {dump diode and keep-alive} 560 100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 180 0 0 {name=MD
 L=1
-W=16
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -163,8 +167,81 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 10 0 1 {name=l36 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 540 40 0 0 {name=l37 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 580 70 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 580 40 0 1 {name=l39 sig_type=std_logic lab=vss}
-T {W=16 L=1, 0.41 V at 1 uA and 27 C, near the summing node} 710 30 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 580 150 0 1 {name=l31 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 540 180 0 0 {name=l32 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 580 210 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 180 0 1 {name=l34 sig_type=std_logic lab=vss}
+T {W=8 L=1, about 0.44 V at 1 uA and 27 C, 60 mV to 90 mV under X over the corners} 710 170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 180 0 0 {name=MK1
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 150 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 180 0 0 {name=l36 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 1220 210 0 1 {name=l37 sig_type=std_logic lab=keep1}
+C {devices/lab_pin.sym} 1220 180 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MK2
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l39 sig_type=std_logic lab=keep1}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l40 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l41 sig_type=std_logic lab=keep2}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 420 0 0 {name=MK3
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 390 0 1 {name=l43 sig_type=std_logic lab=keep2}
+C {devices/lab_pin.sym} 1180 420 0 0 {name=l44 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 1220 450 0 1 {name=l45 sig_type=std_logic lab=keep3}
+C {devices/lab_pin.sym} 1220 420 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 540 0 0 {name=MK4
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 510 0 1 {name=l47 sig_type=std_logic lab=keep3}
+C {devices/lab_pin.sym} 1180 540 0 0 {name=l48 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l49 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 1220 540 0 1 {name=l50 sig_type=std_logic lab=vdd}
+T {four units in series, about 40 nA, so the dump falls about 0.1 V instead of 0.3 V while the DAC feeds X} 1350 170 0 0 0.25 0.25 {}
