@@ -93,7 +93,7 @@ vxoff    x_off    xstep 0
 
 .control
 set noaskquit
-save i(vy) i(vdacx) i(vxon) i(vxoff) v(bit) v(x) v(xdac.dump) v(xdac.tail) v(vdd)
+save i(vy) i(vdacx) i(vxon) i(vxoff) v(bit) v(x) v(xdac.dump) v(xdac.tail) v(xdac.source) v(vdd)
 tran 0.2n 87.6u 0 1n
 
 * ---- static current and leakage at x = 0.25, 0.40, 0.55 V ------------------
@@ -131,6 +131,8 @@ let t_to = t0 + 101*period
 meas tran y_feed avg i(vy) from=$&t_from to=$&t_to
 meas tran dac_feed avg i(vdacx) from=$&t_from to=$&t_to
 meas tran x_feed avg v(x) from=$&t_from to=$&t_to
+meas tran tail_feed avg v(xdac.tail) from=$&t_from to=$&t_to
+meas tran source_feed avg v(xdac.source) from=$&t_from to=$&t_to
 
 * DAC in the dump after 16 clocks there, clocks 113 to 116
 let t_from = t0 + 113*period
@@ -139,14 +141,16 @@ meas tran y_dump avg i(vy) from=$&t_from to=$&t_to
 meas tran dac_dump avg i(vdacx) from=$&t_from to=$&t_to
 meas tran x_dump avg v(x) from=$&t_from to=$&t_to
 meas tran dump_level avg v(xdac.dump) from=$&t_from to=$&t_to
+meas tran tail_dump avg v(xdac.tail) from=$&t_from to=$&t_to
+meas tran source_dump avg v(xdac.source) from=$&t_from to=$&t_to
 
 * dump after 16 clocks with the DAC into X, clock 132
 let t_from = t0 + 132*period
 let t_to = t0 + 133*period
 meas tran dump_idle avg v(xdac.dump) from=$&t_from to=$&t_to
 
-* The DAC current is referred from Y to X by the measured ratio of the two
-* steps, which is -3 for an ideal mirror.
+* The charge at Y is referred to X by the measured ratio of the two steps,
+* which is 3 for an ideal mirror.
 let x_per_y = (dac_feed - dac_dump)/(y_feed - y_dump)
 
 * ---- same-sign charge by run length ----------------------------------------
@@ -270,12 +274,19 @@ let dump_v = dump_level
 let dump_idle_v = dump_idle
 let dump_below_x_mv = 1e3*(x_dump - dump_level)
 let x_step_mv = 1e3*(x_feed - x_dump)
+let tail_step_mv = 1e3*(tail_dump - tail_feed)
+let cascode_vsd_v = source_dump - tail_dump
+if source_feed - tail_feed < cascode_vsd_v
+  let cascode_vsd_v = source_feed - tail_feed
+end
 echo "i_on_ua = $&i_on_ua"
 echo "i_on_span_pct = $&i_on_span_pct"
 echo "i_leak_na = $&i_leak_na"
 echo "i_feed_ua = $&i_feed_ua"
 echo "x_per_y = $&x_per_y"
 echo "x_step_mv = $&x_step_mv"
+echo "tail_step_mv = $&tail_step_mv"
+echo "cascode_vsd_v = $&cascode_vsd_v"
 echo "dump_v = $&dump_v"
 echo "dump_idle_v = $&dump_idle_v"
 echo "dump_below_x_mv = $&dump_below_x_mv"

@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} -180 -250 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -220 -220 0 0 {name=l22 sig_type=std_logic lab=bit}
 C {devices/lab_pin.sym} -180 -190 0 1 {name=l23 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -180 -220 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {W=2 L=0.5, twice the width of MSD at a quarter of its length, so the tail sits 0.2 V lower while the DAC feeds X} -50 -230 0 0 0.25 0.25 {}
+T {W=2 L=0.5, eight times the W/L of MSD, so the tail sits 0.19 V to 0.22 V lower while the DAC feeds X} -50 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -220 0 0 {name=MSD
 L=2
 W=1
@@ -147,11 +147,11 @@ C {devices/lab_pin.sym} 580 -250 0 1 {name=l25 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 540 -220 0 0 {name=l26 sig_type=std_logic lab=bit_b}
 C {devices/lab_pin.sym} 580 -190 0 1 {name=l27 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 580 -220 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {W=1 L=2, raises the tail to about 0.88 V in the dump state, inside the saturation of MC} 710 -230 0 0 0.25 0.25 {}
+T {W=1 L=2, tail near 0.99 V in the dump state at ss_1v62_m20, which leaves MC 0.15 V} 710 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -40 0 0 {name=CT model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -70 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -200 -10 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {3.8 x 3.8 um, about 35 fF with the tail parasitics. The tail falls 0.2 V as the DAC enters X and returns about 7 fC, which the FVF loses at every pair of transitions while M1 nearly cuts off} -150 -30 0 0 0.25 0.25 {}
+T {MIM 3.8 x 3.8 um. The FVF loses charge at every transition while M1 nearly cuts off, about 3.9 fC at tt_1v80_27. The tail falls as the DAC enters X and this capacitor, with the tail parasitics, returns about 7.8 fC into X, so the mean of a pair of transitions is near zero} -150 -30 0 0 0.25 0.25 {}
 T {dump diode and keep-alive} 560 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 180 0 0 {name=MD
 L=1
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 580 150 0 1 {name=l31 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 540 180 0 0 {name=l32 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 580 210 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 180 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {W=8 L=1, about 0.44 V at 1 uA and 27 C, 60 mV to 90 mV under X over the corners} 710 170 0 0 0.25 0.25 {}
+T {W=8 L=1, about 0.44 V at 1 uA and 27 C, 60 mV to 85 mV under X over the corners} 710 170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 180 0 0 {name=MK1
 L=20
 W=1
@@ -244,4 +244,4 @@ C {devices/lab_pin.sym} 1220 510 0 1 {name=l47 sig_type=std_logic lab=keep3}
 C {devices/lab_pin.sym} 1180 540 0 0 {name=l48 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l49 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 1220 540 0 1 {name=l50 sig_type=std_logic lab=vdd}
-T {four units in series, about 40 nA, so the dump falls about 0.1 V instead of 0.3 V while the DAC feeds X} 1350 170 0 0 0.25 0.25 {}
+T {four units in series, about 40 nA, so the dump falls 0.1 V to 0.13 V instead of 0.3 V while the DAC feeds X} 1350 170 0 0 0.25 0.25 {}
