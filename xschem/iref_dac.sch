@@ -148,10 +148,25 @@ C {devices/lab_pin.sym} 540 -220 0 0 {name=l26 sig_type=std_logic lab=bit_b}
 C {devices/lab_pin.sym} 580 -190 0 1 {name=l27 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 580 -220 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {W=1 L=2, tail near 0.99 V in the dump state at ss_1v62_m20, which leaves MC 0.15 V} 710 -230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -40 0 0 {name=CT model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -200 -70 0 1 {name=l29 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -200 -10 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {MIM 3.8 x 3.8 um. The FVF loses charge at every transition while M1 nearly cuts off, about 3.9 fC at tt_1v80_27. The tail falls as the DAC enters X and this capacitor, with the tail parasitics, returns about 7.8 fC into X, so the mean of a pair of transitions is near zero} -150 -30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -40 0 0 {name=MCT
+L=2.1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 -70 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -220 -40 0 0 {name=l30 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -180 -10 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 -40 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {W=2 L=2.1 gate capacitor, inverted in both states. The FVF loses charge at every transition while M1 nearly cuts off, about 3.9 fC at tt_1v80_27. The tail falls as the DAC enters X and this capacitor, with the tail parasitics, returns about 7.8 fC into X, so the mean of a pair of transitions is near zero. A MIM capacitor moved that charge by 1.5 times between ss_1v62_m20 and ff_1v98_85 with the kit cap corners, the gate oxide by 1.1 times} -150 -30 0 0 0.25 0.25 {}
 T {dump diode and keep-alive} 560 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 180 0 0 {name=MD
 L=1
@@ -167,10 +182,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 150 0 1 {name=l31 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 540 180 0 0 {name=l32 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 580 210 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 580 180 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 150 0 1 {name=l33 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 540 180 0 0 {name=l34 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 580 210 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 180 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {W=8 L=1, about 0.44 V at 1 uA and 27 C, 60 mV to 85 mV under X over the corners} 710 170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 180 0 0 {name=MK1
 L=20
@@ -186,10 +201,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 150 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 180 0 0 {name=l36 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 1220 210 0 1 {name=l37 sig_type=std_logic lab=keep1}
-C {devices/lab_pin.sym} 1220 180 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 150 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 180 0 0 {name=l38 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 1220 210 0 1 {name=l39 sig_type=std_logic lab=keep1}
+C {devices/lab_pin.sym} 1220 180 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MK2
 L=20
 W=1
@@ -204,10 +219,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l39 sig_type=std_logic lab=keep1}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l40 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=l41 sig_type=std_logic lab=keep2}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l41 sig_type=std_logic lab=keep1}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l42 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l43 sig_type=std_logic lab=keep2}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 420 0 0 {name=MK3
 L=20
 W=1
@@ -222,10 +237,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 390 0 1 {name=l43 sig_type=std_logic lab=keep2}
-C {devices/lab_pin.sym} 1180 420 0 0 {name=l44 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 1220 450 0 1 {name=l45 sig_type=std_logic lab=keep3}
-C {devices/lab_pin.sym} 1220 420 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 390 0 1 {name=l45 sig_type=std_logic lab=keep2}
+C {devices/lab_pin.sym} 1180 420 0 0 {name=l46 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 1220 450 0 1 {name=l47 sig_type=std_logic lab=keep3}
+C {devices/lab_pin.sym} 1220 420 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 540 0 0 {name=MK4
 L=20
 W=1
@@ -240,8 +255,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 510 0 1 {name=l47 sig_type=std_logic lab=keep3}
-C {devices/lab_pin.sym} 1180 540 0 0 {name=l48 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l49 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 1220 540 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 510 0 1 {name=l49 sig_type=std_logic lab=keep3}
+C {devices/lab_pin.sym} 1180 540 0 0 {name=l50 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l51 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 1220 540 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {four units in series, about 40 nA, so the dump falls 0.1 V to 0.13 V instead of 0.3 V while the DAC feeds X} 1350 170 0 0 0.25 0.25 {}
