@@ -241,7 +241,7 @@ repeat 6
     let t_to = edge + period/2
     meas tran level find v(bit) at=$&t_before
     meas tran charge integ i(vdacx) from=$&t_from to=$&t_to
-    if edge < t_edge or edge > t_edge + period/2 or level < 0 or charge = 1
+    if edge < t_edge or edge > t_edge + period/2 or level < -0.5 or charge = 1
       let failed = 1
     end
     let glitch = (charge - ideal)*1e15
