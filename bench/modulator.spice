@@ -8,7 +8,12 @@ hensd whole modulator at stepped DC inputs
 * lines below, one bench at a time (dc3, linearity, range, power, testmode,
 * overload), so the deck can also be run by hand from such a folder.
 .include models.spice
-.option num_threads=1
+
+* At the default reltol and a 10 ns step the StrongARM can sit at its balance
+* point for most of a half period, and the flop then takes a decision that no
+* clock made. reltol = 1e-4 with a 5 ns step gave the same bitstream on the
+* timing bench as 1e-5 with a 1 ns step.
+.option num_threads=1 reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * run plan
@@ -81,7 +86,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(bit) v(vcm) v(ibias) i(vsupply) v(xdut.a) v(xdut.y) v(xdut.xdac.source)
 +    v(xdut.vgg) v(xdut.vref) @m.xdut.xbias.xmpd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-tran 2n $&stop 0 10n
+tran 2n $&stop 0 5n
 
 * supply power over the first counted window
 meas tran supply_current avg i(vsupply) from=$&power_from to=$&power_to

@@ -11,9 +11,12 @@ hensd design review
 
 The plan was reviewed before any circuit was designed, from the requirements
 and the plan alone, and was fixed as listed. A later reading of the plan
-added R12. The table gives each failing case, its severity, the
-fix, the run that covers it and its status. Runs are ``signoff sim`` or
-``signoff run`` of signoff/hensd.toml on the schematic netlists.
+added R12. The first transistor-level cut was then reviewed from its
+netlists, benches and waveforms, which added R13 to R22 and reopened R10 and
+R11. The table gives each failing case, its severity, the fix, the run that
+covers it and its status. Runs are ``signoff sim`` or ``signoff run`` of
+signoff/hensd.toml, on the schematic netlists for R1 to R12 and with the
+extracted core from R13 on.
 
 .. list-table::
    :header-rows: 1
