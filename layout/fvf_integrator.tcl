@@ -11,8 +11,8 @@ set m7_w         1
 set m7_l         20
 set m2_units     3
 set m2_series    2
-set m3_units     2
-set m3_series    4
+set m3_units     1
+set m3_series    2
 set mirror_w     1
 set mirror_l     20
 set m1_w         8
@@ -143,12 +143,13 @@ proc row_y {row} {
 
 # Each string is cut into pairs of neighbours in series. A pair's first device
 # sits in the lower half and its second in the mirrored row of the upper half,
-# so every string has its centroid at the middle of the array. M3 pairs are
-# spread evenly among the M2 pairs.
+# so every string has its centroid at the middle of the array. The M3 pairs
+# take the rows nearest the middle, which leaves room beside the array for M1
+# level with the lowest x row and MC3 level with the highest x3 row.
 set next(M2) 0
 set next(M3) 0
 set pair_index 0
-foreach kind [spread M2 M3 $m2_pairs $m3_pairs] {
+foreach kind [concat [lrepeat $m2_pairs M2] [lrepeat $m3_pairs M3]] {
     set units  [set [string tolower $kind]_units]
     set series [set [string tolower $kind]_series]
     set string [expr {$next($kind) % $units}]

@@ -79,54 +79,18 @@ C {devices/lab_pin.sym} 580 400 0 0 {name=l42 lab=a_gate}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l44 lab=vss}
 T {lower} 660 435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M3A1 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l200 lab=x3}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l201 lab=a_gate}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l202 lab=m3a1}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l203 lab=vss}
-T {M3, two strings of four: one M2 unit in W/L, four times its gate area for flicker} 860 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=M3A2 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l204 lab=m3a1}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l205 lab=a_gate}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l206 lab=m3a2}
-C {devices/lab_pin.sym} 820 400 0 1 {name=l207 lab=vss}
-T {in series} 860 435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=M3A3 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l208 lab=m3a2}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l209 lab=a_gate}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l210 lab=m3a3}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l211 lab=vss}
-T {in series} 860 635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=M3A4 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 770 0 1 {name=l212 lab=m3a3}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l213 lab=a_gate}
-C {devices/lab_pin.sym} 820 830 0 1 {name=l214 lab=vss}
-C {devices/lab_pin.sym} 820 800 0 1 {name=l215 lab=vss}
-T {in series} 860 835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=M3B1 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l216 lab=x3}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l217 lab=a_gate}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l218 lab=m3b1}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l219 lab=vss}
-T {second string} 1060 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=M3B2 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=l220 lab=m3b1}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l221 lab=a_gate}
-C {devices/lab_pin.sym} 1020 430 0 1 {name=l222 lab=m3b2}
-C {devices/lab_pin.sym} 1020 400 0 1 {name=l223 lab=vss}
-T {in series} 1060 435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=M3B3 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l224 lab=m3b2}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l225 lab=a_gate}
-C {devices/lab_pin.sym} 1020 630 0 1 {name=l226 lab=m3b3}
-C {devices/lab_pin.sym} 1020 600 0 1 {name=l227 lab=vss}
-T {in series} 1060 635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 800 0 0 {name=M3B4 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 770 0 1 {name=l228 lab=m3b3}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l229 lab=a_gate}
-C {devices/lab_pin.sym} 1020 830 0 1 {name=l230 lab=vss}
-C {devices/lab_pin.sym} 1020 800 0 1 {name=l231 lab=vss}
-T {in series} 1060 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M3T L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l45 lab=x3}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l46 lab=a_gate}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l47 lab=m3_mid}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l48 lab=vss}
+T {M3, one M2 unit} 860 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=M3B L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l49 lab=m3_mid}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l50 lab=a_gate}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l52 lab=vss}
+T {lower} 860 435 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MC3 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l53 lab=y}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l54 lab=vgg}
