@@ -40,8 +40,8 @@ extracted core from R13 on.
        came from a circuit with M3 or M7 out of saturation.
      - major
      - A servo outside the IP holds y at vref; vin is set for zero mean
-       current into y; the bench fails when the resistance at y is under
-       100 MOhm.
+       current into y; the bench fails when the leak T / (Ro C) at y
+       exceeds 1/500.
      - noise, every corner
      - closed
    * - R3

@@ -17,12 +17,16 @@ schematic netlists at the corner named.
 ---------------------------------------------------------
 
 The first whole-modulator run at tt_1v80_27 gave densities of 0.40, 0.97 and
-0.73 for vin at vcm - 0.1 V, vcm and vcm + 0.1 V. The SR latch of the
-comparator pulses q for about 1 ns as both StrongARM outputs start to fall,
-and the comparator clock rose at the same time as the flop clock fell. The
-flop's slave latch had not yet closed, so it copied the pulse and the bit
-toggled with the clock. A sky130_fd_sc_hd__dlygate4sd3_1 now delays the
-comparator clock behind the flop clock, and dc3 reads 0.242, 0.496 and 0.734.
+0.73 for vin at vcm - 0.1 V, vcm and vcm + 0.1 V, with the comparator clock
+rising as the flop clock fell. A sky130_fd_sc_hd__dlygate4sd3_1 then delayed
+the comparator clock, which left a gap of only 0.7 ns to 1.2 ns between the
+flop's slave latch closing and the comparator starting to decide. Later runs
+counted up to 70 early bit_q edges in 126, but the timing bench showed these
+to come from the coarse simulator tolerance (1.18). The gap is now made
+large by design. The flop is clocked by a pulse on clk_r, 0.67 ns to 0.95 ns
+wide, which an and2b_1 makes from clk low and the comparator clock still
+high. The slave latch is then open only just after the falling clk edge and
+closes 195 ns before the next decision at every corner.
 
 1.2 Repeated time stamps in the written waveform
 ------------------------------------------------
@@ -54,8 +58,9 @@ full scale.
 
 Without the MC3 cascode the resistance at y was 32 MOhm, a leak of one part
 in 160 per clock. With the cascode it is 249 MOhm, 201 MOhm and 255 MOhm at
-tt, ss and ff, so the leak stays under one part in 500. The noise bench fails
-when this resistance falls under 100 MOhm.
+tt, ss and ff, so the leak stays under one part in 500. The noise bench reads
+the resistance and the capacitance at y and fails when T / (Ro C) exceeds
+1/500.
 
 1.6 vref near the top of the y window
 -------------------------------------
@@ -140,32 +145,47 @@ is not covered.
 ----------------------
 
 A dump diode of W = 4 um, L = 1 um sat at 0.47 V with 1 uA at tt_1v80_27,
-above the middle of the range of X. W = 16 um gives 0.41 V.
+above the middle of the range of X. W = 16 um gave 0.41 V, but the dump then
+fell to 0.12 V at tt_1v80_27 and 0.02 V at ff_1v98_85 after 16 clocks of the
+DAC feeding X, so the tail jumped when the current came back. The diode is
+now W = 8 um, L = 1 um with a keep-alive of about 40 nA from four series
+units on vpb. It sits 62 mV to 83 mV under X and falls only to 0.25 V to
+0.40 V after 16 clocks (iref_dac_tran).
 
 1.14 Input noise, fourth attempt
 --------------------------------
 
-M3 is now two strings of four W = 1 um, L = 20 um units in parallel. It keeps
-the W/L of one M2 unit, so the ratio stays 3:1, and it has four times the gate
-area, so its flicker noise power falls by four. The noise bench read
+M3 was made two strings of four W = 1 um, L = 20 um units in parallel. That
+keeps the W/L of one M2 unit, so the ratio stays 3:1, with four times the
+gate area, so its flicker noise power falls by four. The noise bench read
 55.8 uVrms at tt_1v80_27 and 65.7 uVrms at ff_1v98_85 on the schematic
 (.noise estimate), against 68.7 uVrms and 79.5 uVrms before. The extra gate
-area at node A lowers the FVF crossover from 0.76 to 0.96 MHz to 0.46 to
-0.57 MHz at ff_1v98_85, and the phase margin rises from 75 to 85 degrees.
+area at node A lowered the FVF crossover from 0.73 to 0.92 MHz to 0.46 to
+0.57 MHz at ff_1v98_85.
 
-The thermal parts alone now give 42.9 uVrms at tt_1v80_27 and 52.9 uVrms at
-ff_1v98_85, with M3 (29.6 uVrms at ff), M7 (28.7) and M2 (19.1) the largest.
-Their current noise follows their gm at a fixed current, and their overdrive
-is set by headroom (X at ff_1v98_85 for M2 and M3, 0.13 V of margin at
-ss_1v62_m20 for M7), so more gate area cannot take the figure below 40 uVrms.
-The levers left unused and why:
+The slower loop held X away from its level for longer after each DAC
+transition, and the same-sign charge per transition rose from 0.5 fC to
+0.7 fC to 2.6 fC to 3.1 fC at the three corners (iref_dac_tran, extracted
+core), over the 2 fC row. Returning that charge from the DAC tail would
+have needed about 14 fC at the entering edge, over the 10 fC of the
+dac_glitch row. M3 is therefore one unit again. The other M3 sizes that keep
+its W/L (k strings of 2k units) give gate areas of one, four and nine
+units, and a wider unit would no longer match M2.
 
-- M2 with four times the gate area would lower the crossover to about
-  0.2 MHz, which the DAC transition charge cannot afford.
-- IB of 0.75 uA needs a current unit of 1/12 uA to keep M7 at (IB + IREF)/3,
-  and it lets M1 cut off when the DAC current enters X.
+The thermal parts alone gave 42.9 uVrms at tt_1v80_27 and 52.9 uVrms at
+ff_1v98_85 in this attempt, with M3, M7 and M2 the largest. Their current
+noise follows their gm at a fixed current, and their overdrive is set by
+headroom (X at ff_1v98_85 for M2 and M3, 0.13 V of margin at ss_1v62_m20
+for M7), so no gate area takes the figure below 40 uVrms. The levers left
+unused and why:
+
+- M2 with more gate area lowers the crossover in the same way.
+- IB of 0.75 uA needs a current unit of 1/12 uA to keep M7 at
+  (IB + IREF)/3, and it lets M1 cut off when the DAC current enters X.
 - Longer IB, M7 and DAC units raise their overdrive past the headroom at
-  ss_1v62_m20, and their flicker shares are 5 %, 19 % and 4 % of the total.
+  ss_1v62_m20. Two stacked DAC units no longer copy the single-device ibias
+  diode (1.076 uA against 1 uA), and quartering the DAC's flicker moves the
+  total by about 0.1 uVrms.
 - R below 400 kOhm with every current scaled lowers every term as the square
   root of R, about 9 % at 330 kOhm, for about 1.1 uW more supply power, and
   changes ibias, vref and every unit.
@@ -181,4 +201,45 @@ metal3 of y came 0.84 um from a MIM plate against 1.34 um. The taps were
 widened by 0.4 um at each end and the capacitors moved 1 um out. With M3 in
 two strings of four the array grew to 16 rows, and the middle rows lay more
 than 15 um from a substrate tap (LU.2). A tap row now crosses the middle of
-the array and is tied to the vss track.
+the array and is tied to the vss track. With M3 back to one unit, MC3 level
+with the highest x3 row fell within 5 um of M1 and the script stopped on its
+own spacing check. The M3 pairs now take the rows nearest the middle of the
+array, which keeps each string's centroid at the middle.
+
+1.16 Same-sign charge at each DAC transition
+--------------------------------------------
+
+The DAC-into-FVF bench found -3.9 fC, -3.9 fC and -3.7 fC of same-sign charge
+a transition at tt, ss and ff, the mean of the charge beyond the ideal step
+over an entering and a leaving transition. All of it is the excursion of X
+through the input resistor. X rose by 55 mV as the DAC entered, because M1
+nearly cuts off, which lost 16.3 fC, and fell by 25 mV as it left, which
+gained 8.6 fC. The tail of the DAC now steps down by about 0.2 V as the DAC
+enters X (MSX has eight times the W/L of MSD), and an nfet_01v8_lvt gate
+capacitor on the tail returns the lost charge through MSX. A MIM capacitor of
+the same value moved the returned charge by a factor of 1.5 between the
+capacitor corners, while gate oxide moves by 1.1 in step with the FVF loss.
+The same-sign charge is now 0.6 fC to 0.9 fC at every corner with the
+extracted core, and the entering glitch 7.3 fC to 7.6 fC against the 10 fC
+row. Slew-limited edges were not used, because the FVF needs hundreds of
+nanoseconds to follow and dac_glitch counts the delay of a slow edge.
+
+1.17 DAC bench windows that had not settled
+-------------------------------------------
+
+With 24 clocks between windows the integrator current was still drifting
+(-164.8 nA to -168.7 nA), and a run of one clock read -13.8 fC at tt_1v80_27.
+The bench now waits 48 clocks and takes the idle level as the mean of the
+clock before and the clock after each window. The static DAC copies were also
+read before they settled (3.8 % span), and their steps moved to 30 us and
+55 us.
+
+1.18 Decisions that no clock made
+---------------------------------
+
+At ngspice's default reltol and a 5 ns to 10 ns step, the StrongARM sat at its
+balance point for up to 190 ns in 5 of 98 clocks on the timing bench, and
+bit_q moved without an edge of the flop clock. The timing bench runs at
+reltol = 1e-5 with a 1 ns step. The whole-modulator deck runs at
+reltol = 1e-4 with a 5 ns step, which gave the same bit edges as 1e-5 with
+1 ns at tt_1v80_27 and takes about 4 minutes for dc3.
