@@ -17,7 +17,7 @@ set mirror_w     1
 set mirror_l     20
 set m1_w         8
 set m1_l         1
-set mc3_w        4
+set mc3_w        8
 set mc3_l        1
 set cap_units    2
 set cap_side     22.5
@@ -144,8 +144,9 @@ proc row_y {row} {
 # Each string is cut into pairs of neighbours in series. A pair's first device
 # sits in the lower half and its second in the mirrored row of the upper half,
 # so every string has its centroid at the middle of the array. The M3 pairs
-# take the rows nearest the middle, which leaves room beside the array for M1
-# level with the lowest x row and MC3 level with the highest x3 row.
+# take the rows nearest the middle, with their x3 device in the upper half,
+# which leaves room beside the array for M1 level with the lowest x row and
+# MC3 level with the highest x3 row.
 set next(M2) 0
 set next(M3) 0
 set pair_index 0
@@ -158,7 +159,11 @@ foreach kind [concat [lrepeat $m2_pairs M2] [lrepeat $m3_pairs M3]] {
     incr pair_index
     set prefix $kind[format %c [expr {65 + $string}]]
     set drain  [expr {$kind eq "M2" ? "x" : "x3"}]
-    foreach position {0 1} row [list $pair_index [expr {$n_rows - 1 - $pair_index}]] {
+    set pair_rows [list $pair_index [expr {$n_rows - 1 - $pair_index}]]
+    if {$kind eq "M3"} {
+        set pair_rows [lreverse $pair_rows]
+    }
+    foreach position {0 1} row $pair_rows {
         # Device k of a string runs from node k-1 to node k; its upper node is
         # on the right for odd k, so each inner node has both ends on one side.
         set k [expr {$first + $position + 1}]

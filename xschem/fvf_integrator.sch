@@ -91,12 +91,12 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=l50 lab=a_gate}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l52 lab=vss}
 T {lower} 860 435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MC3 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MC3 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l53 lab=y}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l54 lab=vgg}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l55 lab=x3}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l56 lab=vss}
-T {M1 density at M3 mean current} 860 35 0 0 0.2 0.2 {}
+T {M1 size, so x3 stays at X up to the largest M3 current and the ratio holds at ff} 860 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M7A L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l57 lab=y}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l58 lab=vpb}

@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 580 -220 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {W=1 L=2, tail near 0.99 V in the dump state at ss_1v62_m20, which leaves MC 0.15 V} 710 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -40 0 0 {name=MCT
 L=2.1
-W=2
+W=2.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} -180 -70 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -220 -40 0 0 {name=l30 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -180 -10 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -180 -40 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {W=2 L=2.1 gate capacitor, inverted in both states. The FVF loses about 3.9 fC at every transition while M1 nearly cuts off. The tail falls as the DAC enters X, and this capacitor with the tail parasitics returns about 7 fC into X, so the mean of a pair of transitions stays within 0.7 fC. A MIM capacitor moved that charge by 1.5 times between ss_1v62_m20 and ff_1v98_85 with the kit cap corners, the gate oxide by 1.1 times} -150 -30 0 0 0.25 0.25 {}
+T {W=2.4 L=2.1 gate capacitor, inverted in both states. The FVF loses charge at every transition while M1 nearly cuts off. The tail falls as the DAC enters X, and this capacitor with the tail parasitics returns 8.5 fC to 9 fC into X, so the mean of a pair of transitions stays within 1.3 fC with the drawn core. A MIM capacitor moved that charge by 1.5 times between ss_1v62_m20 and ff_1v98_85 with the kit cap corners, the gate oxide by 1.1 times} -150 -30 0 0 0.25 0.25 {}
 T {dump diode and keep-alive} 560 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 180 0 0 {name=MD
 L=1
