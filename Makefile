@@ -45,7 +45,7 @@ core: netlists $(LAYOUT)
 typ: netlists $(LAYOUT)
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 0
 
-BENCHES := dc3 range overload noise fvf_loop mirror power testmode comparator_tran iref_dac_tran input_stage_dc
+BENCHES := dc3 range overload timing noise fvf_loop mirror power testmode comparator_tran iref_dac_tran input_stage_dc
 comma   := ,
 empty   :=
 space   := $(empty) $(empty)
@@ -61,18 +61,20 @@ mc: netlists $(LAYOUT)
 # CI. The supply crossings cross a locked corner; the passive ones are corners
 # of bench/crossings.toml.
 CROSSING_BENCHES := comparator_tran iref_dac_tran input_stage_dc mirror fvf_loop range
-CROSSING_RUN     := signoff sim --samples 0 -j 3
+CROSSING_RUN     := signoff sim --samples 0 -j 2
 
+# The four crossings run side by side; a bench that fails shows in the table.
 crossings: netlists $(LAYOUT)
 	rm -rf build/crossings
-	-$(CROSSING_RUN) $(CONFIG) $(CROSSING_BENCHES) --corner ss_1v62_m20 --at vdd=1.98 \
-	  --out build/crossings/ss_1v62_m20_at_1v98 > /dev/null
-	-$(CROSSING_RUN) $(CONFIG) $(CROSSING_BENCHES) --corner ff_1v98_85 --at vdd=1.62 \
-	  --out build/crossings/ff_1v98_85_at_1v62 > /dev/null
-	-$(CROSSING_RUN) bench/crossings.toml $(CROSSING_BENCHES) --corner ss_1v62_m20_rc_high \
-	  --out build/crossings/ss_1v62_m20_rc_high > /dev/null
-	-$(CROSSING_RUN) bench/crossings.toml $(CROSSING_BENCHES) --corner ff_1v98_85_rc_low \
-	  --out build/crossings/ff_1v98_85_rc_low > /dev/null
+	$(CROSSING_RUN) $(CONFIG) $(CROSSING_BENCHES) --corner ss_1v62_m20 --at vdd=1.98 \
+	  --out build/crossings/ss_1v62_m20_at_1v98 > /dev/null & \
+	$(CROSSING_RUN) $(CONFIG) $(CROSSING_BENCHES) --corner ff_1v98_85 --at vdd=1.62 \
+	  --out build/crossings/ff_1v98_85_at_1v62 > /dev/null & \
+	$(CROSSING_RUN) bench/crossings.toml $(CROSSING_BENCHES) --corner ss_1v62_m20_rc_high \
+	  --out build/crossings/ss_1v62_m20_rc_high > /dev/null & \
+	$(CROSSING_RUN) bench/crossings.toml $(CROSSING_BENCHES) --corner ff_1v98_85_rc_low \
+	  --out build/crossings/ff_1v98_85_rc_low > /dev/null & \
+	wait
 	$(PYTHON) -m hensd.crossings build/crossings doc/crossings.rst
 
 # ---- tests -----------------------------------------------------------------

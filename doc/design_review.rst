@@ -70,8 +70,9 @@ extracted core from R13 on.
      - The FVF loop lies inside the drawn cell, which holds no probe.
      - blocker
      - Node A has two ports, a_drive and a_gate, joined at the top level.
-     - fvf_loop at every corner: 75 to 80 deg on the schematic
-     - schematic closed; extracted core not drawn yet
+     - fvf_loop and core_loop at every corner on the extracted core: 75.6
+       to 80.3 deg and 75.1 to 79.7 deg
+     - closed
    * - R7
      - From a low y the tap drives the loop for 60 to 170 clocks, so 32
        settling clocks left up to 7 counts of error.
@@ -99,16 +100,19 @@ extracted core from R13 on.
    * - R10
      - At ss_1v62_m20 R is about 333 kOhm and vcm + 0.18 V overloads.
      - minor
-     - Guaranteed range vcm +/- 0.16 V; benches stay within 0.6 of full scale.
-     - linearity levels at 0.6 of full scale
-     - closed in the benches; the crossing run at +/- 0.16 V is not run yet
+     - Reopened with R16: the guaranteed range is vcm +/- 0.14 V, and the
+       range bench runs it at every corner.
+     - range: least distance of the density from 0 or 1 is 0.059 at
+       ss_1v62_m20, deviation at most 0.0026
+     - closed
    * - R11
      - A bound of 0.3 % of IREF T per DAC transition could not close.
      - minor
-     - Up to 10 fC a transition, dump within 0.1 V of X.
-     - iref_dac_tran: 0.52 fC, 0.48 fC, 0.88 fC at tt, ss, ff; dump 0.41 V
-       against X 0.51 V at tt
-     - closed for the DAC alone; the dump-at-vdd comparison is not run yet
+     - Reopened with R15 and R17, because the DAC was measured alone with an
+       ideal vpc. The DAC bench now drives the FVF core and reads the charge
+       at y.
+     - iref_dac_tran: entering glitch 8.5 fC to 9.0 fC (row 10 fC)
+     - closed
    * - R12
      - The model's constant mirror ratio cannot see distortion: a bow of
        0.015 in density from M2 nearing triode at ff_1v98_85 passes dc3 but
@@ -120,3 +124,85 @@ extracted core from R13 on.
        corner's block run.
      - linearity at tt_1v80_27 (deviation 0.0041); model not built yet
      - circuit part closed; model part open
+   * - R13
+     - The thermal parts of the noise alone exceed 40 uVrms (54 uVrms at
+       ff_1v98_85), and a 1:1 mirror still read 41 uVrms thermal.
+     - blocker
+     - None within the power row. M3 with four times its gate area read
+       65.7 uVrms at ff_1v98_85 but doubled the DAC transition charge, so it
+       was taken back (doc/failures.rst 1.14).
+     - noise, every corner: 58.3, 68.7 and 79.4 uVrms at ss, tt and ff
+     - open, pending with four recorded attempts
+   * - R14
+     - The comparator clock rose 0.6 ns after the flop clock fell, and bit_q
+       edges were counted at the rising clock edge.
+     - major
+     - The flop is clocked by a pulse under 1 ns at the falling clock edge,
+       so its slave latch shuts 195 ns before each decision. The early edges
+       came from a coarse simulator tolerance (doc/failures.rst 1.18).
+     - timing, every corner: no early edge, gap 195.2 ns to 195.3 ns, pulse
+       0.67 ns to 0.95 ns
+     - closed
+   * - R15
+     - X stepped +57 mV as the DAC entered and -26 mV as it left, a
+       same-sign charge of -3.9 fC a transition that bows the transfer curve.
+     - major
+     - The DAC tail steps down as the current enters X, and a gate capacitor
+       returns the lost charge.
+     - iref_dac_tran, every corner: 0.34, 0.51 and 1.29 fC at tt, ss and ff
+       (row 2 fC)
+     - closed
+   * - R16
+     - At ss_1v62_m20 the full scale is +/- 0.164 V, and vcm - 0.16 V gave a
+       density of 0 with y at the rail.
+     - major
+     - The guaranteed range is vcm +/- 0.14 V.
+     - range, every corner (rows range_deviation and range_margin)
+     - closed
+   * - R17
+     - The dump sat 120 mV under X and fell to 0.2 V after several clocks
+       into X, and the DAC bench used an ideal vpc.
+     - minor
+     - Dump diode W = 8 um with a 40 nA keep-alive; the bench takes vpc from
+       bias_gen and drives the FVF core, after 16 idle clocks.
+     - iref_dac_tran: dump 62 mV to 83 mV under X, 0.25 V to 0.40 V after
+       16 clocks into X
+     - closed
+   * - R18
+     - M2 and M3 reached the edge of saturation at ff_1v98_85, and the mirror
+       gain with the DAC into X fell 3.4 % below that with the DAC in the dump.
+     - minor
+     - MC3 has M1's size, so x3 stays at the level of X up to the largest M3
+       current.
+     - mirror, every corner: ratio error at most 0.63 %, bend at most 0.14 %
+       of full scale at ff_1v98_85
+     - closed
+   * - R19
+     - The bias legs draw 0.75 uA, not 0.3 uA, so scaling the front end to
+       250 kOhm would pass 12 uW.
+     - plan
+     - R stays 400 kOhm and the bias stack is not scaled.
+     - power at tt_1v80_27: 7.60 uW
+     - closed
+   * - R20
+     - With IB = 0.75 uA, M7 needs 1.67 units of 0.25 uA.
+     - plan
+     - IB stays 1.0 uA.
+     - dc3, every corner
+     - closed
+   * - R21
+     - A longer MB sits 25 mV to 44 mV under M1, which costs 0.06 to 0.11 in
+       density.
+     - plan
+     - MB keeps M1's length (1 um) and current density (W = 2 um at 0.25 uA
+       against W = 8 um at 1 uA).
+     - dc3, every corner: offset at most 6.1 mV
+     - closed
+   * - R22
+     - A configuration in signoff/ that declared the crossing corners would be
+       run whole by CI.
+     - plan
+     - Supply crossings by ``signoff sim --at``, passive crossings from
+       bench/crossings.toml.
+     - make crossings, doc/crossings.rst
+     - closed

@@ -14,9 +14,11 @@ The input resistor R (400 kOhm, res_high_po) turns vin into a current into X.
 The FVF device M2 carries the bias IB, the input current and the DAC current,
 and M3 copies a third of it out of the integrator node y, where M7 adds back
 (IB + IREF)/3. The integrating capacitor (2 pF, cap_mim_m3_1) therefore
-charges with (IREF - iR - iDAC)/3. A StrongARM comparator decides on the
-rising clock edge, and a kit flop retimes the bit on the falling edge. The bit
-is 1 when y is below vref, and while it is 0 the 1 uA DAC feeds X.
+charges with (IREF - iR - iDAC)/3. A cascode MC3 holds the drain of M3 at the
+level of X, so that M2 and M3 see the same drain voltage up to the largest
+current. A StrongARM comparator decides on the rising clock edge, and a kit
+flop retimes the bit on the falling edge. The bit is 1 when y is below vref,
+and while it is 0 the 1 uA DAC feeds X.
 
 ```
   vin --[input_stage]-- R 400k --+-- X --------+                     vdd
@@ -26,27 +28,39 @@ is 1 when y is below vref, and while it is 0 the 1 uA DAC feeds X.
                                 ^                      |
                               bit_q         M2 (3 units)  M3 (1 unit) + MC3 cascode
                                 |                                     |
-                          dfxbp_1 (clk_b) <-- SR latch <-- StrongARM <-- y --+-- C 2 pF
-                                                          (vref, y, clk)     +-- M7
+                   dfxbp_1 (clk_r pulse) <-- SR latch <-- StrongARM <-- y --+-- C 2 pF
+                                                         (vref, y, clk_c)   +-- M7
 ```
 
 The ones density is d = 1/2 + (vin - vcm)/(2 R IREF), about
 0.5 + (vin - vcm)/0.4 V at typical. The output vcm is a replica of the level
-of X, for biasing the sensor.
+of X, for biasing the sensor. Over the resistor corners the full scale shrinks
+to vcm +/- 0.164 V at ss_1v62_m20, so the guaranteed input range is
+vcm +/- 0.14 V.
+
+Two details carry the linearity. When the DAC current enters X, M1 nearly
+cuts off and X rises by about 55 mV, while it falls by only 25 mV when the
+current leaves, so every transition would lose the same charge through R. The
+DAC tail steps down by about 0.2 V as the current enters X, and a gate
+capacitor on the tail returns that charge. The retiming flop is clocked by a
+pulse of under 1 ns at the falling clock edge (clk_r, from an and2b_1 and two
+dlygate4sd3_1 cells), so its slave latch is shut for the whole half period in
+which the comparator decides.
 
 ## 2 Blocks
 
 Leaf cells are xschem schematics in xschem/, and everything above them is
-hand-written SPICE in spice/. The blocks are listed in the following table.
+hand-written SPICE in spice/. The FVF core is drawn by layout/fvf_integrator.tcl
+in Magic. The blocks are listed in the following table.
 
-| Block          | Kind        | Contents |
-|----------------|-------------|----------|
-| bias_gen       | xschem leaf | ibias diode (vpb line), vgg and vcm stack, vpc stack, vref leg |
-| input_stage    | xschem leaf | vin and tap transmission gates, switched tap divider, 400 kOhm input resistor |
-| fvf_integrator | xschem leaf | M1, IB, M2 (3 units), M3 with its cascode, M7, 2 pF MIM capacitor |
-| iref_dac       | xschem leaf | four 0.25 uA pfet_01v8_lvt units, cascode, steering switches, dump diode |
-| comparator     | xschem leaf | NMOS StrongARM with reset switches, SR latch of two kit nand2 cells |
-| hensd          | SPICE       | the leaves, kit clock inverters, delay gate, dfxbp_1 retiming flop, output buffer |
+| Block          | Kind                | Contents |
+|----------------|---------------------|----------|
+| bias_gen       | xschem leaf         | ibias diode (vpb line), vgg and vcm stack, vpc stack, vref leg |
+| input_stage    | xschem leaf         | vin and tap transmission gates, switched tap divider, 400 kOhm input resistor |
+| fvf_integrator | xschem leaf, drawn  | M1, IB, M2 (3 units), M3 with its cascode MC3, M7, 2 pF MIM capacitor |
+| iref_dac       | xschem leaf         | four 0.25 uA pfet_01v8_lvt units, cascode, steering switches, tail capacitor, dump diode with keep-alive |
+| comparator     | xschem leaf         | NMOS StrongARM with reset switches, SR latch of two kit nand2 cells |
+| hensd          | SPICE               | the leaves, kit delay and and2b cells for the clocks, dfxbp_1 retiming flop, output buffer |
 
 The top-level ports are listed in the following table.
 
@@ -54,7 +68,7 @@ The top-level ports are listed in the following table.
 |--------|---------------|----------|
 | vdd    | supply        | 1.62 V to 1.98 V |
 | vss    | supply        | ground |
-| vin    | analog input  | sensor voltage, full scale vcm +/- 0.16 V guaranteed |
+| vin    | analog input  | sensor voltage, vcm +/- 0.14 V guaranteed |
 | vcm    | analog output | replica of the level of X |
 | ibias  | bias input    | 0.5 uA drawn out of the pin |
 | clk    | digital input | 2.56 MHz modulator clock |
@@ -63,50 +77,114 @@ The top-level ports are listed in the following table.
 
 ## 3 Results
 
-The following table gives the figures of the first cut. Every figure comes
-from the schematic netlists (no block is drawn yet), from
-`signoff sim signoff/hensd.toml BENCH --corner NAME --samples 0` runs on
-2026-12-22, and noise is a .noise estimate of the continuous-time path.
+The following table gives the figures at the three corners. They come from
+`make corners` on 2026-12-23 (`signoff sim` of every bench, without mismatch),
+with the FVF core extracted from its layout (capacitance only) and the other
+blocks as schematics with estimated wire loads. The five-level linearity comes
+from a `signoff sim` run of the linearity bench at tt_1v80_27 on the same day.
+Noise is a .noise estimate of the continuous-time path.
 
-| Figure                                        | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                   | Bench     |
-|-----------------------------------------------|---------------------|---------------------|---------------------|-------------------------|-----------|
-| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V    | 0.234, 0.477, 0.742 | 0.180, 0.480, 0.781 | 0.273, 0.484, 0.695 |                         | dc3       |
-| Density error against 0.5 + (vin - vcm)/0.4 V | 0.023               | 0.070               | 0.055               | 0.05 at tt, 0.1         | dc3       |
-| Three-level deviation, 256 clocks             | 0.0078              | 0.0000              | 0.0000              | 0.02 (extracted core)   | dc3       |
-| Five-level deviation, 512 clocks              | 0.0043              | not run             | not run             | 0.01 at tt              | linearity |
-| Input noise, 20 Hz to 10 kHz, .noise estimate | 68.7 uVrms          | 58.2 uVrms          | 79.5 uVrms          | 40 uVrms                | noise     |
-| FVF phase margin, worst of three M2 currents  | 77.3 deg            | 78.4 deg            | 75.5 deg            | 45 deg (extracted core) | fvf_loop  |
-| Supply power, test low                        | 7.48 uW             | 6.64 uW             | 8.66 uW             | 12 uW at tt             | power     |
-| Bias-family headroom beyond Vdsat             | 0.18 V              | 0.13 V              | 0.20 V              |                         | power     |
-| Test-mode count of 256                        | 189                 | 177                 | 198                 | model +/- 6             | testmode  |
+| Figure                                          | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                 | Bench         |
+|-------------------------------------------------|---------------------|---------------------|---------------------|-----------------------|---------------|
+| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V      | 0.238, 0.492, 0.742 | 0.184, 0.480, 0.781 | 0.289, 0.496, 0.711 |                       | dc3           |
+| Density error against 0.5 + (vin - vcm)/0.4 V   | 0.012               | 0.066               | 0.039               | 0.05 at tt, 0.1       | dc3           |
+| Three-level deviation, 256 clocks               | 0.0013              | 0.0013              | 0.0026              | 0.02                  | dc3           |
+| Five-level deviation, 512 clocks                | 0.0016              | not run             | not run             | 0.01 at tt            | linearity     |
+| Deviation at vcm +/- 0.14 V, 256 clocks         | 0.0026              | 0.0013              | 0.0000              | 0.02                  | range         |
+| Least distance from 0 or 1 at vcm +/- 0.14 V    | 0.141               | 0.059               | 0.203               | at least 0.02         | range         |
+| Input noise, 20 Hz to 10 kHz, .noise estimate   | 68.7 uVrms          | 58.3 uVrms          | 79.4 uVrms          | 40 uVrms              | noise         |
+| FVF phase margin, worst of three M2 currents    | 77.5 deg            | 78.6 deg            | 75.6 deg            | 45 deg                | fvf_loop      |
+| FVF crossover over the three M2 currents        | 0.76 to 1.26 MHz    | 0.78 to 1.46 MHz    | 0.73 to 0.93 MHz    |                       | fvf_loop      |
+| Supply power, test low                          | 7.60 uW             | 6.84 uW             | 8.71 uW             | 12 uW at tt           | power         |
+| Bias-family headroom beyond Vdsat               | 0.18 V              | 0.13 V              | 0.20 V              |                       | power         |
+| Test-mode count of 256                          | 192                 | 178                 | 200                 | model +/- 6           | testmode      |
+| Clocks to recover from 1.5 times full scale     | 19                  | 16                  | 21                  | 64                    | overload      |
+| Mirror slope error, full scale, both DAC states | 0.10 %              | 0.19 %              | 0.63 %              | 3 %                   | mirror        |
+| Mirror bend, share of the full-scale current    | 0.016 %             | 0.012 %             | 0.14 %              | 1 %                   | mirror        |
+| Same-sign charge per DAC transition             | 0.34 fC             | 0.51 fC             | 1.29 fC             | 2 fC                  | iref_dac_tran |
+| Charge beyond the ideal step, entering X        | 9.0 fC              | 8.5 fC              | 8.6 fC              | 10 fC                 | iref_dac_tran |
+| bit_q edges away from the falling clock edge    | 0                   | 0                   | 0                   | 0                     | timing        |
+| Flop slave closed before the comparator decides | 195.2 ns            | 195.3 ns            | 195.2 ns            | at least 5 ns         | timing        |
+| Comparator resolve time                         | 6.9 ns              | 26.7 ns             | 3.1 ns              | 100 ns                | comparator_tran |
 
-The density error over eight fixed-seed mismatch samples at tt_1v80_27 was at
-most 0.039 in the `signoff run` of `.ci/run` on a clean clone (limit 0.1). The comparator, DAC and input stage
-have benches of their own, listed in signoff/hensd.toml.
+The limits of the specification are those of signoff/hensd.limits.toml. The
+others are rows of the project's own in signoff/hensd.toml.
 
-The noise row is not met, and doc/failures.rst gives the three recorded
-attempts. The model, the test controller, the drawn core and the datasheet
-are not built yet. signoff/pending lists every row and part that is open, and
-`make test` prints it.
+Over 8 fixed-seed mismatch samples at tt_1v80_27 (`make mc` on 2026-12-23,
+extracted core) the density error of dc3 was at most 0.039 against the
+limit of 0.1, and the input offset had a sigma of 6.7 mV.
 
-## 4 Use
+The noise row is not met, and doc/failures.rst (1.7 and 1.14) gives the four
+recorded attempts and the analysis of its floor. The model, the test
+controller and the datasheet are not built yet, so the sndr, model_agreement
+and test_count rows have no figure. signoff/pending lists every row and part
+that is open, and `make test` prints it.
 
-Two commands set up and check a fresh machine. The EDA tools (xschem, ngspice)
-and the kit under $PDK_ROOT come with the machine.
+## 4 Noise budget
+
+The following table splits the input-referred noise by device group into its
+thermal and flicker parts, in uVrms from 10 Hz to 10 kHz, with the DAC feeding
+X. It comes from `signoff sim signoff/hensd.toml noise --schematic` on
+2026-12-23, a .noise estimate on the schematic netlists, because the devices of
+the extracted core lose their names. The total from 20 Hz to 10 kHz on the
+extracted core is in section 3.
+
+| Group             | tt thermal | tt flicker | ff thermal | ff flicker | ff share |
+|-------------------|-----------:|-----------:|-----------:|-----------:|---------:|
+| M3                |       26.9 |       49.9 |       33.0 |       55.3 |   54.9 % |
+| M2                |       15.5 |       28.6 |       19.0 |       32.0 |   18.4 % |
+| M7                |       23.2 |       11.4 |       28.5 |       12.6 |   12.9 % |
+| vgg and vcm stack |       11.2 |       12.1 |       13.6 |       13.4 |    4.8 % |
+| IB                |       11.9 |        5.9 |       14.8 |        6.5 |    3.4 % |
+| DAC               |       10.7 |        4.9 |       13.2 |        5.5 |    2.7 % |
+| input resistor    |        8.6 |        0.0 |       10.2 |        0.0 |    1.4 % |
+| M1                |        2.9 |        5.7 |        3.6 |        6.6 |    0.8 % |
+| ibias diode       |        5.2 |        2.6 |        6.8 |        2.9 |    0.7 % |
+| total             |       44.6 |       60.7 |       54.8 |       67.4 |          |
+
+M3 and M7 cost three times their share because of the 3:1 mirror, and the
+thermal parts alone exceed the 40 uVrms of the specification at every corner.
+
+## 5 Drawn core
+
+The core is about 3500 um2 (signoff's fvf_integrator.area_um2). The M2 and M3
+units form one common-centroid column with a dummy at each end and a
+substrate tap across the middle, M1 and MC3 sit beside it, IB and M7 form one
+matched PMOS row with dummies, and the two MIM units are stacked to the right.
+`make core` draws it and runs `signoff run signoff/core.toml`, which found no
+DRC error in KLayout's or Magic's rules, an LVS match, and a phase margin of
+75.1 deg to 79.7 deg over the three corners and M2 currents on the core alone (core_loop, extracted).
+
+![fvf_integrator layout](doc/plots/fvf_integrator.png)
+
+## 6 Use
+
+Two commands set up and check a fresh machine. The EDA tools (xschem, ngspice,
+Magic, KLayout) and the kit under $PDK_ROOT come with the machine.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make typ`  | netlists the schematics and runs the whole modulator at tt_1v80_27 with DC inputs, printing the ones densities |
+| `make typ`  | netlists the schematics, draws the core and runs the whole modulator at tt_1v80_27 with DC inputs, printing the ones densities |
 | `make test` | pytest of the measurement code, then `signoff run` on every configuration in signoff/, then the pending list |
 
-Other targets: `make corners` (CORNER=NAME for one corner, default all three),
-`make mc` (fixed-seed mismatch of dc3) and `make netlists`. `.ci/run` installs
-the Python packages (numpy, scipy, matplotlib, pytest) and calls `make test`.
+The other targets are listed in the following table.
 
-## 5 Sign-off
+| Target           | What it does |
+|------------------|--------------|
+| `make corners`   | every bench at each corner (CORNER=NAME for one), into build/corners |
+| `make mc`        | dc3 over 8 fixed-seed mismatch samples at tt_1v80_27, into build/mc |
+| `make core`      | the Magic layout of fvf_integrator, DRC, LVS and the extracted core bench |
+| `make crossings` | each block's shortest bench at the crossings of the corners, into doc/crossings.rst |
+| `make netlists`  | the xschem netlists of the leaf cells |
+
+`.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest) and
+calls `make test`.
+
+## 7 Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine.
 It judges the figures that the benches print against the locked limits in
-signoff/hensd.limits.toml, a copy of the specification's limits that is never
-edited here. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+signoff/hensd.limits.toml and signoff/core.limits.toml, copies of the
+specification's limits that are never edited here. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in signoff/pending.
