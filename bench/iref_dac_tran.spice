@@ -40,10 +40,9 @@ ey      y_src   vss     vref vss 1
 vy      y_src   y_hold  0
 ry      y_hold  y       1k
 
-* estimated wire loads as at the top level
-cw_x     x      vss  30f
-cw_a     a      vss  15f
-cw_y     y      vss  20f
+* estimated wire loads as at the top level, where the core's own wiring
+* comes from its extracted layout
+cw_x     x      vss  25f
 cw_vgg   vgg    vss  15f
 cw_vref  vref   vss  20f
 cw_vpb   ibias  vss  30f

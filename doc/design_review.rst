@@ -149,7 +149,7 @@ extracted core from R13 on.
      - major
      - The DAC tail steps down as the current enters X, and a gate capacitor
        returns the lost charge.
-     - iref_dac_tran, every corner: 0.34, 0.51 and 1.29 fC at tt, ss and ff
+     - iref_dac_tran, every corner: 0.32, 0.50 and 1.25 fC at tt, ss and ff
        (row 2 fC)
      - closed
    * - R16

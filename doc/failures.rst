@@ -219,9 +219,10 @@ enters X (MSX has eight times the W/L of MSD), and an nfet_01v8_lvt gate
 capacitor on the tail returns the lost charge through MSX. A MIM capacitor of
 the same value moved the returned charge by a factor of 1.5 between the
 capacitor corners, while gate oxide moves by 1.1 in step with the FVF loss.
-The same-sign charge is now 0.6 fC to 0.9 fC at every corner with the
-extracted core, and the entering glitch 7.3 fC to 7.6 fC against the 10 fC
-row. Slew-limited edges were not used, because the FVF needs hundreds of
+With the extracted core and the wider MC3 the residual grew to 1.8 fC at
+ff_1v98_85, and the gate capacitor went from W = 2 um to 2.4 um. The
+same-sign charge is now 0.32 fC, 0.50 fC and 1.25 fC at tt, ss and ff, and
+the entering glitch 8.5 fC to 9.0 fC against the 10 fC row. Slew-limited edges were not used, because the FVF needs hundreds of
 nanoseconds to follow and dac_glitch counts the delay of a slow edge.
 
 1.17 DAC bench windows that had not settled
@@ -243,3 +244,15 @@ bit_q moved without an edge of the flop clock. The timing bench runs at
 reltol = 1e-5 with a 1 ns step. The whole-modulator deck runs at
 reltol = 1e-4 with a 5 ns step, which gave the same bit edges as 1e-5 with
 1 ns at tt_1v80_27 and takes about 4 minutes for dc3.
+
+1.19 Same-sign DAC charge at the fast crossing with low resistance
+-------------------------------------------------------------------
+
+The crossing runs (doc/crossings.rst) met every row of the blocks' shortest
+benches but one. At ff_1v98_85 with low resistance and capacitance the
+same-sign charge per DAC transition is 2.22 fC against the 2 fC row of the
+locked corners. The excursion of X loses charge through the input resistor,
+so the loss grows as R falls, while the charge that the gate capacitor
+returns follows the gate oxide and not R. The effect on the transfer curve
+is a bow of about 2.2 fC times 0.4 transitions a clock over 390 fC, or 0.002
+in density. The case is listed here and not mended.

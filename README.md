@@ -101,7 +101,7 @@ Noise is a .noise estimate of the continuous-time path.
 | Clocks to recover from 1.5 times full scale     | 19                  | 16                  | 21                  | 64                    | overload      |
 | Mirror slope error, full scale, both DAC states | 0.10 %              | 0.19 %              | 0.63 %              | 3 %                   | mirror        |
 | Mirror bend, share of the full-scale current    | 0.016 %             | 0.012 %             | 0.14 %              | 1 %                   | mirror        |
-| Same-sign charge per DAC transition             | 0.34 fC             | 0.51 fC             | 1.29 fC             | 2 fC                  | iref_dac_tran |
+| Same-sign charge per DAC transition             | 0.32 fC             | 0.50 fC             | 1.25 fC             | 2 fC                  | iref_dac_tran |
 | Charge beyond the ideal step, entering X        | 9.0 fC              | 8.5 fC              | 8.6 fC              | 10 fC                 | iref_dac_tran |
 | bit_q edges away from the falling clock edge    | 0                   | 0                   | 0                   | 0                     | timing        |
 | Flop slave closed before the comparator decides | 195.2 ns            | 195.3 ns            | 195.2 ns            | at least 5 ns         | timing        |
@@ -113,6 +113,12 @@ others are rows of the project's own in signoff/hensd.toml.
 Over 8 fixed-seed mismatch samples at tt_1v80_27 (`make mc` on 2026-12-23,
 extracted core) the density error of dc3 was at most 0.039 against the
 limit of 0.1, and the input offset had a sigma of 6.7 mV.
+
+Each block's shortest bench was also run at the crossings of the corners
+(`make crossings` on 2026-12-23, doc/crossings.rst): slow and cold at 1.98 V,
+fast and hot at 1.62 V, and both with the resistor and capacitor corners
+swapped. Every row held except the same-sign DAC charge at ff_1v98_85 with low
+resistance and capacitance, 2.22 fC against 2 fC (doc/failures.rst 1.19).
 
 The noise row is not met, and doc/failures.rst (1.7 and 1.14) gives the four
 recorded attempts and the analysis of its floor. The model, the test
