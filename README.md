@@ -99,7 +99,7 @@ Noise is a .noise estimate of the continuous-time path.
 | Bias-family headroom beyond Vdsat               | 0.18 V              | 0.13 V              | 0.20 V              |                       | power         |
 | Test-mode count of 256                          | 192                 | 178                 | 200                 | model +/- 6           | testmode      |
 | Clocks to recover from 1.5 times full scale     | 19                  | 16                  | 21                  | 64                    | overload      |
-| Mirror slope error, full scale, both DAC states | 0.10 %              | 0.19 %              | 0.63 %              | 3 %                   | mirror        |
+| Mirror slope error, full scale, both DAC states | 0.10 %              | 0.19 %              | 0.63 %              | 1.5 %                 | mirror        |
 | Mirror bend, share of the full-scale current    | 0.016 %             | 0.012 %             | 0.14 %              | 1 %                   | mirror        |
 | Same-sign charge per DAC transition             | 0.32 fC             | 0.50 fC             | 1.25 fC             | 2 fC                  | iref_dac_tran |
 | Charge beyond the ideal step, entering X        | 9.0 fC              | 8.5 fC              | 8.6 fC              | 10 fC                 | iref_dac_tran |
