@@ -43,15 +43,6 @@ LEVEL_SLOTS = 6
 PARAM_LINE = re.compile(r"^\.param\s+(\w+)(\s*)=\s*\S.*$", re.MULTILINE)
 
 
-def level_starts(plan):
-    """Clock index at which each level's input step is applied."""
-    starts = [0]
-    for _ in range(plan.levels - 1):
-        first = plan.discard_first if len(starts) == 1 else plan.discard_later
-        starts.append(starts[-1] + first + plan.counted)
-    return starts
-
-
 def plan_params(deltas, plan, vdd, test=False):
     """The .param values that set one run of the modulator deck."""
     if not 1 <= len(deltas) <= LEVEL_SLOTS or len(deltas) != plan.levels:

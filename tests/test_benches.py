@@ -7,7 +7,7 @@ import shutil
 import numpy as np
 import pytest
 
-from hensd import DC3_PLAN, LINEARITY_PLAN, MeasurementError
+from hensd import DC3_PLAN, MeasurementError
 from hensd import noise_bench, transient
 from hensd.waveform import printed_values
 
@@ -17,11 +17,6 @@ CASES = "noise_bench"
 
 
 # ---- transient schedule ----------------------------------------------------
-
-def test_level_starts():
-    assert transient.level_starts(DC3_PLAN) == [0, 320, 608]
-    assert transient.level_starts(LINEARITY_PLAN) == [0, 576, 1120, 1664, 2208]
-
 
 def test_plan_params_fill_every_slot():
     params = transient.plan_params([-0.1, 0.0, 0.1], DC3_PLAN, 1.62, test=True)
