@@ -4,10 +4,12 @@ hensd whole modulator at stepped DC inputs
 * ----------------------------------------------------------------------------
 
 * models.spice in the run folder includes the PDK corner, the leaf netlists and
-* spice/hensd.spice. python3 -m hensd.transient writes it and sets the .param
-* lines below, one bench at a time (dc3, linearity, range, power, testmode,
-* overload), so the deck can also be run by hand from such a folder.
+* spice/hensd.spice, and hold.spice sets the hold phase below. python3 -m
+* hensd.transient writes both and sets the .param lines below, one bench at a
+* time (dc3, linearity, range, power, testmode, overload), so the deck can
+* also be run by hand from such a folder.
 .include models.spice
+.include hold.spice
 
 * At the default reltol and a 10 ns step the StrongARM can sit at its balance
 * point for most of a half period, and the flop then takes a decision that no
@@ -45,7 +47,7 @@ hensd whole modulator at stepped DC inputs
 .param t6          = {t5 + step_clocks * period}
 .param clocks      = {discard_first + levels * counted + (levels - 1) * discard_later + 2}
 .param power_from  = {clock_start + discard_first * period}
-.csparam stop      = {clock_start + clocks * period}
+.csparam stop      = {clock_start + (clocks + hold_clocks) * period}
 .csparam power_from = {power_from}
 .csparam power_to  = {power_from + counted * period}
 .csparam supply    = {vdd}
@@ -65,14 +67,28 @@ rtest   testsrc test    1k
 * sensor biased from vcm, vin = vcm + level
 * ----------------------------------------------------------------------------
 evcm    vbase   0       vcm 0 1
-vlevel  vsrc    vbase   pwl(0 {level1}
+vlevel  lv      0       pwl(0 {level1}
 +                           {t2} {level1} {t2 + 20n} {level2}
 +                           {t3} {level2} {t3 + 20n} {level3}
 +                           {t4} {level3} {t4 + 20n} {level4}
 +                           {t5} {level4} {t5 + 20n} {level5}
 +                           {t6} {level5} {t6 + 20n} {level6})
-rsource vsrc    vin     2k
+bsensor vsrc    vbase   v = v(lv) + v(gate) * (v(sv) - v(lv))
+vinprobe vsrc   vsrc_r  0
+rsource vsrc_r  vin     2k
 csource vin     0       2p
+
+* ----------------------------------------------------------------------------
+* hold phase, after the counted windows
+* ----------------------------------------------------------------------------
+* gate rises after the last counted clock, when hold.spice has a hold phase.
+* y is then held through 1 kOhm at vref plus the offset of vyset, and vin
+* follows vscan, so that the integrator current, the charge per DAC
+* transition and the comparator's trip points are read on this same netlist.
+* With gate low the fixture carries no current.
+eyref   yref    0       xdut.vref 0 1
+vyprobe xdut.y  yheld   0
+bhold   yheld   0       i = v(gate) * (v(yheld) - v(yset)) / 1k
 
 * ----------------------------------------------------------------------------
 * modulator
@@ -86,6 +102,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(bit) v(vcm) v(ibias) i(vsupply) v(xdut.a) v(xdut.y) v(xdut.xdac.source)
 +    v(xdut.vgg) v(xdut.vref) @m.xdut.xbias.xmpd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++    i(vyprobe) i(vinprobe)
 tran 2n $&stop 0 5n
 
 * supply power over the first counted window
@@ -108,9 +125,16 @@ compose highest values $&a_high $&y_high $&dac_high $&vgg_high $&vref_high
 let bias_margin_v = supply - vecmax(highest) - abs(unit_vdsat)
 echo "bias_margin_v = $&bias_margin_v"
 
+* hold-phase currents on the simulator's own steps, to 13 digits
+if $&hold_clocks > 0
+  set numdgt = 12
+  wrdata hold.txt i(vyprobe) i(vinprobe)
+  unset numdgt
+end
+
 * A uniform 2 ns grid keeps the written time strictly increasing.
-linearize v(clk) v(bit) v(vcm) v(xdut.y)
-wrdata bits.txt v(clk) v(bit) v(vcm) v(xdut.y)
+linearize v(clk) v(bit) v(vcm) v(xdut.y) v(xdut.vref)
+wrdata bits.txt v(clk) v(bit) v(vcm) v(xdut.y) v(xdut.vref)
 .endc
 
 .end

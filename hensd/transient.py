@@ -11,10 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .bitstream import (DC3_PLAN, LINEARITY_PLAN, WindowPlan, clocks_needed, level_densities,
-                        sample_bits)
+from .bitstream import (DC3_PLAN, LINEARITY_PLAN, WindowPlan, clock_edges, clocks_needed,
+                        level_densities, sample_bits)
 from .errors import MeasurementError
+from .hold import HoldPlan, hold_decisions, hold_deck, hold_figures
 from .linearity import IDEAL_SPAN, density_error, fit_line
+from .model import LoopState, window_count
 from .waveform import printed_values, read_wrdata
 
 CLOCK_HZ    = 2.56e6
@@ -76,12 +78,14 @@ def set_params(text, params):
 
 # ---- run -------------------------------------------------------------------
 
-def simulate(params, workdir, header, netlist, root):
+def simulate(params, workdir, header, netlist, root, hold=None, hold_start=None):
     """Run the modulator deck with params in workdir; return its waves and log."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "models.spice").write_text(
         f".include {header}\n.include {netlist}\n.include {root}/spice/hensd.spice\n")
+    clocks = hold.clocks() if hold else 0
+    (workdir / "hold.spice").write_text(hold_deck(hold, hold_start, clocks))
     text = set_params((root / DECK).read_text(), params)
     (workdir / DECK.name).write_text(text)
 
@@ -93,16 +97,75 @@ def simulate(params, workdir, header, netlist, root):
     for line in log.splitlines():
         if "rror" in line and "no error" not in line.lower():
             raise MeasurementError(f"ngspice reported: {line.strip()}")
-    names = ("v(clk)", "v(bit)", "v(vcm)", "v(xdut.y)")
-    return read_wrdata(workdir / "bits.txt", names=names), result.stdout
+    names = ("v(clk)", "v(bit)", "v(vcm)", "v(xdut.y)", "v(xdut.vref)")
+    waves = read_wrdata(workdir / "bits.txt", names=names)
+    if hold:
+        waves["hold"] = read_wrdata(workdir / "hold.txt", names=("i(vyprobe)", "i(vinprobe)"),
+                                    repeats=True)
+    return waves, result.stdout
 
 
-def run_plan(deltas, plan, test=False):
+def hold_start_time(plan):
+    """First rising edge after the counted windows, where a hold phase begins."""
+    return CLOCK_START + (clocks_needed(*plan) + 2) * PERIOD
+
+
+def run_plan(deltas, plan, test=False, hold=None):
     header, netlist, workdir, vdd = environment()
     waves, log = simulate(plan_params(deltas, plan, vdd, test), workdir, header, netlist,
-                          Path.cwd().resolve())
+                          Path.cwd().resolve(), hold, hold_start_time(plan))
     bits = sample_bits(waves["time"], waves["v(clk)"], waves["v(bit)"], vdd, edge="rising")
     return waves, bits, log
+
+
+def hold_parameters(waves, plan, hold, vdd, source):
+    """Model parameters from the hold phase of the same run."""
+    start = hold_start_time(plan)
+    decisions = hold_decisions(waves["time"], waves["v(clk)"], waves["v(bit)"], vdd, start,
+                               hold.clocks())
+    return hold_figures(hold, start, waves["hold"], decisions, source).params
+
+
+def window_state(waves, bits, first, vdd):
+    """Integrator state of the transistor run at the decision of the first counted bit.
+
+    bits[m] is the decision of rising edge m - 1, so the first counted bit
+    was decided at edge first - 1 from y there, after the decision bits[first - 1].
+    """
+    if first < 2:
+        raise MeasurementError("a counted window needs two clocks ahead of it")
+    edges = clock_edges(waves["time"], waves["v(clk)"], vdd, edge="rising")
+    at = edges[first - 1]
+    y = np.interp(at, waves["time"], waves["v(xdut.y)"] - waves["v(xdut.vref)"])
+    previous = int(bits[first - 1])
+    run = 1
+    while first - 1 - run >= 0 and bits[first - 1 - run] == previous:
+        run += 1
+    return LoopState(float(y), previous, run)
+
+
+def model_densities(params, waves, bits, deltas, plan, vdd):
+    """The model's density over each counted window, started from the transistor state."""
+    densities = []
+    for level, delta in enumerate(deltas):
+        first = plan.discard_first + level * (plan.counted + plan.discard_later)
+        state = window_state(waves, bits, first, vdd)
+        densities.append(window_count(params, delta, plan.counted, state) / plan.counted)
+    return np.array(densities)
+
+
+def report_parameters(params):
+    print(f"model parameters ({params.source}):")
+    print(f"  DAC current, referred to X      {1e6 * params.dac_current():8.4f} uA")
+    print(f"  integrator current per input    {params.mirror_slope():8.4f}")
+    print(f"  bias-removal error at y         {1e9 * params.bias_error():8.3f} nA")
+    print(f"  capacitance at y                {1e12 * params.capacitance:8.3f} pF")
+    print(f"  resistance at y                 {1e-6 * params.resistance:8.1f} MOhm")
+    print(f"  leak per clock                  1/{1 / params.leak_per_clock():.0f}")
+    charges = ", ".join(f"{1e15 * q:.3f}" for q in params.transition_charge)
+    print(f"  charge into y per transition    {charges} fC after runs of 1, 4, 16")
+    print(f"  comparator offset, hysteresis   {1e3 * params.offset:.2f} mV, "
+          f"{1e3 * params.hysteresis:.2f} mV")
 
 
 def recovery_clocks(bits, start, window=RECOVERY_WINDOW, band=RECOVERY_BAND):
@@ -129,8 +192,8 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def level_bench(deltas, plan):
-    waves, bits, _ = run_plan(deltas, plan)
+def level_bench(deltas, plan, hold=None):
+    waves, bits, _ = run_plan(deltas, plan, hold=hold)
     densities = level_densities(bits, *plan)
     vcm = float(np.median(waves["v(vcm)"][waves["time"] > CLOCK_START]))
     vin = vcm + np.asarray(deltas)
@@ -142,13 +205,24 @@ def level_bench(deltas, plan):
     report("offset_mv", 1e3 * line.offset)
     report("deviation", line.deviation)
     report("density_error", density_error(vin, densities, vcm))
-    return densities
+    return waves, bits, densities
 
 
 def dc3():
-    densities = level_bench([-0.1, 0.0, 0.1], DC3_PLAN)
+    deltas = [-0.1, 0.0, 0.1]
+    hold = HoldPlan()
+    waves, bits, densities = level_bench(deltas, DC3_PLAN, hold)
     for label, density in zip(("low", "mid", "high"), densities):
         report(f"density_{label}", density)
+
+    # model against transistors, each window from the transistor state
+    vdd = environment()[3]
+    params = hold_parameters(waves, DC3_PLAN, hold, vdd, "hold phase of this run")
+    report_parameters(params)
+    model = model_densities(params, waves, bits, deltas, DC3_PLAN, vdd)
+    for delta, density in zip(deltas, model):
+        print(f"model density at {delta:+.3f} V: {density:.4f}")
+    report("model_error", float(np.max(np.abs(model - densities))))
 
 
 def linearity():
@@ -157,7 +231,7 @@ def linearity():
 
 
 def input_range():
-    densities = level_bench([-RANGE_V, 0.0, RANGE_V], DC3_PLAN)
+    _, _, densities = level_bench([-RANGE_V, 0.0, RANGE_V], DC3_PLAN)
     report("range_margin", float(np.min(np.minimum(densities, 1 - densities))))
 
 

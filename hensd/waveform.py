@@ -9,11 +9,13 @@ import numpy as np
 from .errors import MeasurementError
 
 
-def read_wrdata(path, names=()):
+def read_wrdata(path, names=(), repeats=False):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of arrays keyed by vector name in file order, the scale
-    (time or frequency) first. Every name in names must be present.
+    (time or frequency) first. Every name in names must be present. With
+    repeats, the scale may repeat a value, as the simulator's own time steps
+    do at a breakpoint, but never fall.
     """
     if isinstance(names, str):
         names = (names,)
@@ -59,8 +61,9 @@ def read_wrdata(path, names=()):
 
     scale = values[:, 0]
     steps = np.diff(scale)
-    if (steps <= 0).any():
-        row = int(np.argmax(steps <= 0)) + 1
+    backwards = steps < 0 if repeats else steps <= 0
+    if backwards.any():
+        row = int(np.argmax(backwards)) + 1
         raise MeasurementError(
             f"{path}:{rows[row][0]}: {header[0]} does not increase")
 
