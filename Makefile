@@ -9,7 +9,7 @@ CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 
-.PHONY: all netlists core typ corners mc crossings test pytest signoff pending clean
+.PHONY: all netlists core typ corners mc crossings selftest selftest-sim test pytest signoff pending clean
 
 all: netlists
 
@@ -76,6 +76,14 @@ crossings: netlists $(LAYOUT)
 	  --out build/crossings/ff_1v98_85_rc_low > /dev/null & \
 	wait
 	$(PYTHON) -m hensd.crossings build/crossings doc/crossings.rst
+
+# ---- test controller ---------------------------------------------------------
+
+selftest: selftest-sim
+
+# Icarus benches, on a fresh bitstream from the model
+selftest-sim:
+	$(PYTHON) -m hensd.selftest --dir build/selftest
 
 # ---- tests -----------------------------------------------------------------
 
