@@ -9,7 +9,7 @@ CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 
-.PHONY: all netlists core typ corners mc crossings selftest selftest-sim test pytest signoff pending clean
+.PHONY: all netlists core typ corners mc model crossings selftest selftest-sim test pytest signoff pending clean
 
 all: netlists
 
@@ -53,6 +53,11 @@ space   := $(empty) $(empty)
 corners: netlists $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(CORNER))) \
 	  --samples 0 -j 6 --out build/corners/all
+
+# The model's parameters come from the block benches at the same corner.
+model: netlists $(LAYOUT)
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(strip $(CORNER))) \
+	  --samples 0 -j 3 --out build/model
 
 mc: netlists $(LAYOUT)
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 8 -j 6 --out build/mc

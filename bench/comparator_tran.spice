@@ -79,9 +79,10 @@ vinn       inn_src 0 pwl
 +  28.414062u  0.85000
 +  28.419063u  1.05000
 +  29.585938u  1.05000
-+  29.590938u  0.78875
-+  31.148438u  0.78875
-+  43.648438u  0.70875
++  29.590938u  0.75775
++  31.148438u  0.75775
++  43.648438u  0.74175
++  56.148438u  0.75775
 rinn       inn_src inn  100k
 cinn       inn     0    2p
 
@@ -97,20 +98,22 @@ xflop      clk_b q 0 0 vdd vdd bit bit_b  sky130_fd_sc_hd__dfxbp_1
 * ----------------------------------------------------------------------------
 
 .control
-tran 2n 43.85u
+tran 2n 56.35u
 
 * test schedule
 * Each 22-cycle group holds one common mode (0.75 V, 0.55 V, 0.95 V) and steps
 * inp - inn through -1, +1, -1, +10, -10, +100 and -100 mV at falling edges.
 * Only the last two cycles of a level are judged, after three time constants.
-* Cycles 70 to 101 then ramp inp - inn at 0.75 V by 2.5 mV a cycle from
-* -38.75 mV, so that zero lies halfway between two samples.
+* Cycles 70 to 101 then ramp inp - inn at 0.75 V up by 0.5 mV a cycle from
+* -7.75 mV, and cycles 102 to 133 ramp it down again, for the trip point in
+* each direction.
 let period  = 390.625e-9
 let start   = 4e-6
 let cycles  = 66
 let group   = 22
 let ramp    = 70
 let last    = 102
+let bottom  = 134
 compose expect values 0 0 0 0 1 1 1 0 0 0 1 1 1 0 0 0 1 1 1 0 0 0
 compose judged values 0 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1
 compose quiet  values 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0
@@ -215,6 +218,27 @@ while cycle < last
   let cycle = cycle + 1
 end
 
+* trip point on the falling ramp, from the first low decision
+let trip_fall = 1
+let previous  = 0
+let cycle     = last
+while cycle < bottom
+  let tedge  = start + cycle * period
+  let tlatch = tedge + period / 2 - 5e-9
+  meas tran ramp_input find input at=$&tedge
+  meas tran ramp_q     find v(q)  at=$&tlatch
+  if ramp_q < half
+    if cycle = last
+      let trip_fall = -1
+    else
+      let trip_fall = (ramp_input + previous) / 2
+    end
+    break
+  end
+  let previous = ramp_input
+  let cycle = cycle + 1
+end
+
 * supply power over the whole run
 let tfirst = start - 10e-9
 let tlast  = start + last * period - 10e-9
@@ -225,7 +249,10 @@ let resolve_ns        = resolve * 1e9
 let kickback_mv       = kick_inn * 1e3
 let kickback_inp_mv   = kick_inp * 1e3
 let kickback_reset_mv = kick_reset * 1e3
-let offset_mv         = trip * 1e3
+let trip_rise_mv      = trip * 1e3
+let trip_fall_mv      = trip_fall * 1e3
+let offset_mv         = (trip + trip_fall) * 1e3 / 2
+let hysteresis_mv     = (trip - trip_fall) * 1e3
 let power_uw          = abs(dut_current) * 2 * half * 1e6
 let power_total_uw    = abs(total_current) * 2 * half * 1e6
 echo "decision_errors   = $&errors"
@@ -233,7 +260,10 @@ echo "resolve_ns        = $&resolve_ns"
 echo "kickback_mv       = $&kickback_mv"
 echo "kickback_inp_mv   = $&kickback_inp_mv"
 echo "kickback_reset_mv = $&kickback_reset_mv"
+echo "trip_rise_mv      = $&trip_rise_mv"
+echo "trip_fall_mv      = $&trip_fall_mv"
 echo "offset_mv         = $&offset_mv"
+echo "hysteresis_mv     = $&hysteresis_mv"
 echo "power_uw          = $&power_uw"
 echo "power_total_uw    = $&power_total_uw"
 .endc

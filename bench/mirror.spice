@@ -37,6 +37,8 @@ iprobe  0       y       dc 0 ac 0
 
 .control
   set noaskquit
+  set wr_singlescale
+  set wr_vecnames
 
   * The input is swept over the whole full scale (vcm +/- 0.2 V), where M2
   * carries 0.5 uA to 2.5 uA. The integrator current should fall by a third
@@ -62,6 +64,8 @@ iprobe  0       y       dc 0 ac 0
     echo "mirror_gain = $&mirror_gain"
     echo "ratio_error_pct = $&ratio_error_pct"
     echo "bend_pct = $&bend_pct"
+    set curve = "mirror_curve_$state"
+    wrdata $curve input_ua integrator_ua
 
     * resistance at y, mid-scale
     alter vdelta dc = 0

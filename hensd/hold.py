@@ -115,7 +115,7 @@ def _segment_offset(segment, clock):
 
 
 def _pwl_text(points):
-    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+    return " ".join(f"{time:.12g} {value:.9g}" for time, value in points)
 
 
 def hold_deck(plan, start_time, clocks):

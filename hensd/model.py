@@ -110,6 +110,22 @@ class LoopParameters:
         return PERIOD / (self.resistance * self.capacitance)
 
 
+def describe(params):
+    """Lines that state the parameters a run used."""
+    charges = ", ".join(f"{1e15 * q:.3f}" for q in params.transition_charge)
+    return [
+        f"model parameters ({params.source}):",
+        f"  DAC current, referred to X        {1e6 * params.dac_current():9.4f} uA",
+        f"  integrator current per input      {params.mirror_slope():9.4f}",
+        f"  bias-removal error at y           {1e9 * params.bias_error():9.3f} nA",
+        f"  capacitance at y                  {1e12 * params.capacitance:9.3f} pF",
+        f"  resistance at y                   {1e-6 * params.resistance:9.1f} MOhm",
+        f"  leak per clock                    1/{1 / params.leak_per_clock():.0f}",
+        f"  charge into y per transition      {charges} fC after runs of 1, 4, 16",
+        f"  comparator offset, hysteresis     {1e3 * params.offset:.2f} mV, {1e3 * params.hysteresis:.2f} mV",
+    ]
+
+
 def nominal_parameters(**changes):
     """The plan's loop: R 400 kOhm, IB 1 uA, DAC 1 uA, a 3:1 mirror, 2 pF, 250 MOhm."""
     resistor, bias, dac = 400e3, 1e-6, 1e-6

@@ -16,8 +16,11 @@ from .bitstream import (DC3_PLAN, LINEARITY_PLAN, WindowPlan, clock_edges, clock
 from .errors import MeasurementError
 from .hold import HoldPlan, hold_decisions, hold_deck, hold_figures
 from .linearity import IDEAL_SPAN, density_error, fit_line
-from .model import LoopState, window_count
+from .model import LoopState, describe, window_count
 from .waveform import printed_values, read_wrdata
+
+# ngspice's own error lines; a deck's title may hold the letters
+ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
 
 CLOCK_HZ    = 2.56e6
 PERIOD      = 1.0 / CLOCK_HZ
@@ -95,7 +98,7 @@ def simulate(params, workdir, header, netlist, root, hold=None, hold_start=None)
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited with {result.returncode}, see {workdir}/modulator.log")
     for line in log.splitlines():
-        if "rror" in line and "no error" not in line.lower():
+        if ERROR_LINE.search(line) and "no error" not in line.lower():
             raise MeasurementError(f"ngspice reported: {line.strip()}")
     names = ("v(clk)", "v(bit)", "v(vcm)", "v(xdut.y)", "v(xdut.vref)")
     waves = read_wrdata(workdir / "bits.txt", names=names)
@@ -155,17 +158,8 @@ def model_densities(params, waves, bits, deltas, plan, vdd):
 
 
 def report_parameters(params):
-    print(f"model parameters ({params.source}):")
-    print(f"  DAC current, referred to X      {1e6 * params.dac_current():8.4f} uA")
-    print(f"  integrator current per input    {params.mirror_slope():8.4f}")
-    print(f"  bias-removal error at y         {1e9 * params.bias_error():8.3f} nA")
-    print(f"  capacitance at y                {1e12 * params.capacitance:8.3f} pF")
-    print(f"  resistance at y                 {1e-6 * params.resistance:8.1f} MOhm")
-    print(f"  leak per clock                  1/{1 / params.leak_per_clock():.0f}")
-    charges = ", ".join(f"{1e15 * q:.3f}" for q in params.transition_charge)
-    print(f"  charge into y per transition    {charges} fC after runs of 1, 4, 16")
-    print(f"  comparator offset, hysteresis   {1e3 * params.offset:.2f} mV, "
-          f"{1e3 * params.hysteresis:.2f} mV")
+    for line in describe(params):
+        print(line)
 
 
 def recovery_clocks(bits, start, window=RECOVERY_WINDOW, band=RECOVERY_BAND):
