@@ -60,7 +60,7 @@ ibias   ibias   0       pwl(0 0 {ramp} 0.5u)
 
 vclock  clksrc  0       pulse(0 {vdd} {clock_start} {edge} {edge} {period / 2 - edge} {period})
 rclock  clksrc  clk     500
-vtest   testsrc 0       {test_level}
+btest   testsrc 0       v = {test_level} + v(gate) * (v(tv) - {test_level})
 rtest   testsrc test    1k
 
 * ----------------------------------------------------------------------------
@@ -82,10 +82,10 @@ csource vin     0       2p
 * hold phase, after the counted windows
 * ----------------------------------------------------------------------------
 * gate rises after the last counted clock, when hold.spice has a hold phase.
-* y is then held through 1 kOhm at vref plus the offset of vyset, and vin
-* follows vscan, so that the integrator current, the charge per DAC
-* transition and the comparator's trip points are read on this same netlist.
-* With gate low the fixture carries no current.
+* y is then held through 1 kOhm at vref plus the offset of vyset, vin follows
+* vscan and test follows vtap, so that the integrator current, the charge per
+* DAC transition, the comparator's trip points and the tap are read on this
+* same netlist. With gate low the fixture carries no current.
 eyref   yref    0       xdut.vref 0 1
 vyprobe xdut.y  yheld   0
 bhold   yheld   0       i = v(gate) * (v(yheld) - v(yset)) / 1k

@@ -256,3 +256,38 @@ so the loss grows as R falls, while the charge that the gate capacitor
 returns follows the gate oxide and not R. The effect on the transfer curve
 is a bow of about 2.2 fC times 0.4 transitions a clock over 390 fC, or 0.002
 in density. The case is listed here and not mended.
+
+1.20 Hold-phase windows that held the next step of y
+----------------------------------------------------
+
+The first hold phase of the modulator deck read the integrator current over
+the last three periods of each six-clock segment. The change of y for the
+next segment falls a quarter period before the rising edge that it sets, so
+the last period of a segment carried C times the step of y (about 170 fC), and
+the resistance at y came out negative at tt_1v80_27. The windows now end one
+period early, and the step of y that measures C sits in a window of its own.
+
+1.21 A planted fault that stopped the simulator
+-----------------------------------------------
+
+The first version of the model's planted fault entered the DAC tail capacitor
+MCT with L=21 instead of 2.1. That length lies outside every bin of
+nfet_01v8_lvt, so ngspice found no model and the mirror bench stopped, which
+is a crash and not a catch. The fault now uses L=12.1, which stays inside the
+bins. The DAC bench then reads 11.5 fC of same-sign charge a transition, and
+the model's peak SNDR at tt_1v80_27 falls from 55.9 dB to 47.7 dB.
+
+1.22 The half-clock delay halves the transitions at mid-scale
+-------------------------------------------------------------
+
+The plan took the transition rate of the loop as 2 min(d, 1 - d), so that a
+charge q at every DAC transition would bow the transfer curve as
+k min(d, 1 - d) and give a second harmonic of 0.42 k. In the model with half a
+clock of excess delay, the loop makes runs of two at mid-scale. It follows
+2 min(d, 1 - d) only below d = 0.25 and above 0.75, and makes 0.4 to 0.5
+transitions a clock between them (ideal loop, 8192 clocks), so the same
+charge moves the density almost evenly over that range and bends it only
+near the ends. The
+model counts each transition as it happens and takes the charge by run length
+from the DAC bench, and its test of the 0.42 k rule applies the bow through
+the transfer curve instead.

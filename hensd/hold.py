@@ -24,8 +24,10 @@ STATE_CLOCKS  = 6
 SETTLE_CLOCKS = 8
 EDGE_S        = 5e-9
 
+TAP_SETTLE_CLOCKS = 16
+
 # toggling runs: clocks before the window, clocks in it
-TOGGLES = {1: (4, 8), 4: (8, 16), 16: (32, 32)}
+TOGGLES = {1: (2, 8), 4: (5, 16), 16: (17, 32)}
 
 
 class Segment(NamedTuple):
@@ -59,6 +61,9 @@ class HoldPlan:
             add("toggle", before + within + 2, 0.0, run)
         add("ramp_up", RAMP_CLOCKS, 0.0)
         add("ramp_down", RAMP_CLOCKS, 0.0)
+        add("tap_settle", TAP_SETTLE_CLOCKS, 0.0)
+        add("tap_x", STATE_CLOCKS, 0.0)
+        add("tap_dump", STATE_CLOCKS, 0.0)
         add("end", 2, 0.0)
         return segments
 
@@ -75,35 +80,41 @@ class HoldPlan:
 
     # ---- deck --------------------------------------------------------------
 
-    def pwl(self, start_time):
-        """PWL points of y - vref and of vin - vcm.
+    def test_high(self, clock):
+        """test is asserted for the tap segments alone."""
+        return self._segment(clock).name.startswith("tap")
+
+    def pwl(self, start_time, vdd):
+        """PWL points of y - vref, of vin - vcm and of test.
 
         Each change falls a quarter period ahead of the rising edge whose
         decision it sets, after the DAC has taken the decision before.
         """
         y_points, volts_points = [(0.0, self.y_offset(0))], [(0.0, self.levels[0])]
+        test_points = [(0.0, 0.0)]
         for clock in range(1, self.clocks()):
             change = start_time + (clock - 0.25) * PERIOD
             for points, value in ((y_points, self.y_offset(clock)),
-                                  (volts_points, self._volts(clock))):
+                                  (volts_points, self._segment(clock).volts),
+                                  (test_points, vdd if self.test_high(clock) else 0.0)):
                 if value != points[-1][1]:
                     points.append((change, points[-1][1]))
                     points.append((change + EDGE_S, value))
-        return _pwl_text(y_points), _pwl_text(volts_points)
+        return _pwl_text(y_points), _pwl_text(volts_points), _pwl_text(test_points)
 
-    def _volts(self, clock):
+    def _segment(self, clock):
         for segment in self.segments():
             if segment.start <= clock < segment.start + segment.clocks:
-                return segment.volts
+                return segment
         raise MeasurementError(f"clock {clock} lies outside the hold phase")
 
 
 def _segment_offset(segment, clock):
-    if segment.name in ("settle", "dac_x", "step_low"):
+    if segment.name in ("settle", "dac_x", "step_low", "tap_settle", "tap_x"):
         return HOLD_OFFSET_V
     if segment.name == "step_high":
         return HOLD_OFFSET_V + STEP_V
-    if segment.name == "dac_dump":
+    if segment.name in ("dac_dump", "tap_dump"):
         return -HOLD_OFFSET_V
     if segment.name == "toggle":
         return -HOLD_OFFSET_V if (clock // segment.run) % 2 == 0 else HOLD_OFFSET_V
@@ -118,17 +129,19 @@ def _pwl_text(points):
     return " ".join(f"{time:.12g} {value:.9g}" for time, value in points)
 
 
-def hold_deck(plan, start_time, clocks):
+def hold_deck(plan, start_time, vdd):
     """hold.spice for the modulator deck: the fixture's sources and the phase length."""
     if plan is None:
         return (".param hold_clocks = 0\n.csparam hold_clocks = 0\n"
-                "vgate  gate 0 0\nvscan  sv   0 0\nvyset  yset yref 0\n")
-    y_pwl, volts_pwl = plan.pwl(start_time)
+                "vgate  gate 0 0\nvscan  sv   0 0\nvyset  yset yref 0\nvtap   tv   0 0\n")
+    y_pwl, volts_pwl, test_pwl = plan.pwl(start_time, vdd)
     gate = start_time - PERIOD / 2
+    clocks = plan.clocks()
     return (f".param hold_clocks = {clocks}\n.csparam hold_clocks = {clocks}\n"
-            f"vgate  gate 0 pwl(0 0 {gate:.9g} 0 {gate + EDGE_S:.9g} 1)\n"
+            f"vgate  gate 0 pwl(0 0 {gate:.12g} 0 {gate + EDGE_S:.12g} 1)\n"
             f"vscan  sv   0 pwl({volts_pwl})\n"
-            f"vyset  yset yref pwl({y_pwl})\n")
+            f"vyset  yset yref pwl({y_pwl})\n"
+            f"vtap   tv   0 pwl({test_pwl})\n")
 
 
 # ----------------------------------------------------------------------------
@@ -139,6 +152,7 @@ class HoldFigures(NamedTuple):
     params:        LoopParameters
     trip_up:       float
     trip_down:     float
+    tap_currents:  tuple
 
 
 def window_mean(time, current, start, stop):
@@ -241,6 +255,14 @@ def hold_figures(plan, start_time, hold, decisions, source):
         idle = (into_x[mid] + into_dump[mid]) / 2
         charges.append((average - idle) * run * PERIOD)
 
+    # the tap, with test asserted
+    tap = []
+    for name, bit in (("tap_x", 0), ("tap_dump", 1)):
+        segment = next(s for s in segments if s.name == name)
+        expect(segment, bit)
+        held = HOLD_OFFSET_V if bit == 0 else -HOLD_OFFSET_V
+        tap.append(steady(segment, into_y) + held / resistance)
+
     # comparator trip points
     up = next(s for s in segments if s.name == "ramp_up")
     down = next(s for s in segments if s.name == "ramp_down")
@@ -259,7 +281,7 @@ def hold_figures(plan, start_time, hold, decisions, source):
         hysteresis=trip_up - trip_down,
         source=source,
     )
-    return HoldFigures(params, trip_up, trip_down)
+    return HoldFigures(params, trip_up, trip_down, tuple(tap))
 
 
 def _trip(plan, decisions, segment, new_bit):

@@ -230,6 +230,22 @@ def simulate(params, volts, state=None, noise=None):
     return run_loop(params, into_x, into_dump, state)
 
 
+def equivalent_input(params, into_x, into_dump):
+    """vin - vcm at which the mean of the two integrator currents matches the given pair.
+
+    The test tap drives X through its own Thevenin resistance, so it acts
+    as an input whose currents the hold phase reads with test asserted.
+    """
+    grid = np.linspace(params.input_volts[0], params.input_volts[-1], 2001)
+    mean = np.mean(drive_volts(params, grid), axis=0)
+    if not (np.diff(mean) < 0).all():
+        raise MeasurementError("the integrator current does not fall steadily with the input")
+    target = (into_x + into_dump) / 2
+    if not mean[-1] <= target <= mean[0]:
+        raise MeasurementError("the given currents lie outside the input range of the curves")
+    return float(np.interp(target, mean[::-1], grid[::-1]))
+
+
 def window_count(params, volts, clocks, state):
     """Ones over a window of clocks, started from a given integrator state."""
     volts = np.broadcast_to(np.asarray(volts, dtype=float), (clocks,))

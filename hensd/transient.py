@@ -87,8 +87,7 @@ def simulate(params, workdir, header, netlist, root, hold=None, hold_start=None)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "models.spice").write_text(
         f".include {header}\n.include {netlist}\n.include {root}/spice/hensd.spice\n")
-    clocks = hold.clocks() if hold else 0
-    (workdir / "hold.spice").write_text(hold_deck(hold, hold_start, clocks))
+    (workdir / "hold.spice").write_text(hold_deck(hold, hold_start, params["vdd"]))
     text = set_params((root / DECK).read_text(), params)
     (workdir / DECK.name).write_text(text)
 

@@ -65,7 +65,7 @@ def test_deck_without_a_hold_phase_keeps_the_fixture_open():
 
 def test_deck_changes_y_a_quarter_period_before_the_edge():
     plan = HoldPlan()
-    text = hold_deck(plan, START, plan.clocks())
+    text = hold_deck(plan, START, 1.8)
     y_line = next(line for line in text.splitlines() if line.startswith("vyset"))
     values = [float(field) for field in y_line.split("pwl(")[1].rstrip(")").split()]
     times = values[0::2]
@@ -126,6 +126,18 @@ def test_figures_of_a_known_block():
     assert figures.trip_up == pytest.approx(0.002, abs=0.5 * 2 * RAMP_V / 63)
     assert figures.trip_down == pytest.approx(-0.001, abs=0.5 * 2 * RAMP_V / 63)
     assert params.hysteresis > 0
+    assert figures.tap_currents == pytest.approx((-160e-9, 170e-9), rel=1e-3)
+
+
+def test_test_is_asserted_only_for_the_tap():
+    plan = HoldPlan()
+    text = hold_deck(plan, START, 1.8)
+    tap_line = next(line for line in text.splitlines() if line.startswith("vtap"))
+    values = [float(field) for field in tap_line.split("pwl(")[1].rstrip(")").split()][1::2]
+    assert sorted(set(values)) == [0.0, 1.8]
+    tap = next(s for s in plan.segments() if s.name == "tap_settle")
+    assert not plan.test_high(tap.start - 1)
+    assert plan.test_high(tap.start) and plan.test_high(plan.clocks() - 3)
 
 
 def test_swapped_trip_points_give_negative_hysteresis():

@@ -9,7 +9,7 @@ import pytest
 
 from hensd.errors import MeasurementError
 from hensd.model import (FULL_SCALE_V, PERIOD, RECORD_CLOCKS, LoopParameters, LoopState,
-                         harmonic_db, input_noise, nominal_parameters, simulate, sine, sndr_db,
+                         drive_volts, equivalent_input, harmonic_db, input_noise, nominal_parameters, simulate, sine, sndr_db,
                          window_count)
 from hensd.noise import integrate_noise
 
@@ -214,3 +214,12 @@ def test_derived_figures_of_the_nominal_loop():
     assert params.mirror_slope() == pytest.approx(-1 / 3)
     assert params.bias_error() == pytest.approx(0.0, abs=1e-15)
     assert isinstance(params, LoopParameters)
+
+
+def test_equivalent_input_of_a_pair_of_currents():
+    params = nominal_parameters()
+    for volts in (0.05, -0.12):
+        into_x, into_dump = drive_volts(params, volts)
+        assert equivalent_input(params, into_x, into_dump) == pytest.approx(volts, abs=1e-4)
+    with pytest.raises(MeasurementError):
+        equivalent_input(params, 5e-6, 5e-6)
