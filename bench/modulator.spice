@@ -4,7 +4,8 @@ hensd whole modulator at stepped DC inputs
 * ----------------------------------------------------------------------------
 
 * models.spice in the run folder includes the PDK corner, the leaf netlists and
-* spice/hensd.spice. python3 -m hensd.transient writes it and sets the .param
+* spice/hensd.spice, and in test mode the controller of controller_cosim.spice
+* (controller = 1). python3 -m hensd.transient writes it and sets the .param
 * lines below, one bench at a time (dc3, linearity, range, power, testmode,
 * overload), so the deck can also be run by hand from such a folder.
 .include models.spice
@@ -20,6 +21,7 @@ hensd whole modulator at stepped DC inputs
 * ----------------------------------------------------------------------------
 .param vdd           = 1.8
 .param test_level    = 0
+.param controller    = 0
 .param discard_first = 64
 .param discard_later = 32
 .param counted       = 256
@@ -49,6 +51,7 @@ hensd whole modulator at stepped DC inputs
 .csparam power_from = {power_from}
 .csparam power_to  = {power_from + counted * period}
 .csparam supply    = {vdd}
+.csparam controller = {controller}
 
 * ----------------------------------------------------------------------------
 * supply, bias, clock, test
@@ -86,6 +89,11 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(bit) v(vcm) v(ibias) i(vsupply) v(xdut.a) v(xdut.y) v(xdut.xdac.source)
 +    v(xdut.vgg) v(xdut.vref) @m.xdut.xbias.xmpd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+set waves = ( v(clk) v(bit) v(vcm) v(xdut.y) )
+if controller
+  save v(sout) v(pass)
+  set waves = ( $waves v(sout) v(pass) )
+end
 tran 2n $&stop 0 5n
 
 * supply power over the first counted window
@@ -109,8 +117,8 @@ let bias_margin_v = supply - vecmax(highest) - abs(unit_vdsat)
 echo "bias_margin_v = $&bias_margin_v"
 
 * A uniform 2 ns grid keeps the written time strictly increasing.
-linearize v(clk) v(bit) v(vcm) v(xdut.y)
-wrdata bits.txt v(clk) v(bit) v(vcm) v(xdut.y)
+linearize $waves
+wrdata bits.txt $waves
 .endc
 
 .end

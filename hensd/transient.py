@@ -8,11 +8,13 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from .bitstream import (DC3_PLAN, LINEARITY_PLAN, WindowPlan, clocks_needed, level_densities,
                         sample_bits)
+from .controller import Frame, check_count, check_pass, decode_frame, mid_clock_samples
 from .errors import MeasurementError
 from .linearity import IDEAL_SPAN, density_error, fit_line
 from .waveform import printed_values, read_wrdata
@@ -25,7 +27,9 @@ FULL_SCALE  = IDEAL_SPAN / 2
 # Guaranteed input range, the full scale at ss_1v62_m20 (0.164 V) less 15 %
 RANGE_V = 0.14
 
-TESTMODE_PLAN = WindowPlan(discard_first=64, discard_later=0, counted=256, levels=1)
+# The test controller counts clocks 67 to 322 and sends its frame on clocks 323
+# to 332, so the plan only sets the length of the run, 340 clocks.
+TESTMODE_PLAN = WindowPlan(discard_first=82, discard_later=0, counted=256, levels=1)
 POWER_PLAN    = WindowPlan(discard_first=64, discard_later=0, counted=64,  levels=1)
 
 # Overload: 1.5 times full scale above vcm for 128 clocks, vcm for 128, then
@@ -38,19 +42,33 @@ RECOVERY_BAND   = 0.05
 
 # ---- deck ------------------------------------------------------------------
 
-DECK       = Path("bench") / "modulator.spice"
-LEVEL_SLOTS = 6
-PARAM_LINE = re.compile(r"^\.param\s+(\w+)(\s*)=\s*\S.*$", re.MULTILINE)
+DECK             = Path("bench") / "modulator.spice"
+CONTROLLER_DECK  = Path("bench") / "controller_cosim.spice"
+CONTROLLER_RTL   = Path("rtl") / "test_controller.sv"
+CONTROLLER_MODEL = "test_controller.vvp"
+LEVEL_SLOTS      = 6
+PARAM_LINE       = re.compile(r"^\.param\s+(\w+)(\s*)=\s*\S.*$", re.MULTILINE)
+
+WAVES            = ("v(clk)", "v(bit)", "v(vcm)", "v(xdut.y)")
+CONTROLLER_WAVES = ("v(sout)", "v(pass)")
+
+# ngspice runs on and exits 0 when d_cosim cannot load Icarus or the model,
+# so its log is searched for these.
+COSIM_FAILURES = ("Cannot open shared library", "d_cosim failed", "Icarus shim failed",
+                  "Unable to open input file")
+
+# pass window loaded on win_lo and win_hi
+TESTMODE_WINDOW = (150, 240)
 
 
-def plan_params(deltas, plan, vdd, test=False):
+def plan_params(deltas, plan, vdd, test=False, controller=False):
     """The .param values that set one run of the modulator deck."""
     if not 1 <= len(deltas) <= LEVEL_SLOTS or len(deltas) != plan.levels:
         raise MeasurementError(f"{len(deltas)} input levels for a plan of {plan.levels}, "
                                f"the deck has {LEVEL_SLOTS} slots")
     clocks_needed(*plan)
     padded = list(deltas) + [deltas[-1]] * (LEVEL_SLOTS - len(deltas))
-    params = {"vdd": vdd, "test_level": vdd if test else 0.0,
+    params = {"vdd": vdd, "test_level": vdd if test else 0.0, "controller": int(controller),
               "discard_first": plan.discard_first, "discard_later": plan.discard_later,
               "counted": plan.counted, "levels": plan.levels}
     params.update({f"level{slot}": level for slot, level in enumerate(padded, start=1)})
@@ -76,12 +94,41 @@ def set_params(text, params):
 
 # ---- run -------------------------------------------------------------------
 
-def simulate(params, workdir, header, netlist, root):
-    """Run the modulator deck with params in workdir; return its waves and log."""
+def reported_failure(log):
+    """First line of an ngspice log that voids the run, or None."""
+    for line in log.splitlines():
+        if "rror" in line and "no error" not in line.lower():
+            return line.strip()
+        if any(failure in line for failure in COSIM_FAILURES):
+            return line.strip()
+    return None
+
+
+def build_controller(workdir, root):
+    """Compile the test controller for d_cosim into workdir."""
+    command = ["iverilog", "-g2012", "-o", str(Path(workdir) / CONTROLLER_MODEL), str(root / CONTROLLER_RTL)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"iverilog exited with {result.returncode}: {result.stderr.strip()}")
+
+
+def simulate(params, workdir, header, netlist, root, controller=None):
+    """Run the modulator deck with params in workdir; return its waves and log.
+
+    controller holds the .param values of the test controller's deck, which
+    the run includes only when it is given.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "models.spice").write_text(
-        f".include {header}\n.include {netlist}\n.include {root}/spice/hensd.spice\n")
+    includes = [header, netlist, f"{root}/spice/hensd.spice"]
+    names = WAVES
+    if controller is not None:
+        build_controller(workdir, root)
+        (workdir / CONTROLLER_DECK.name).write_text(
+            set_params((root / CONTROLLER_DECK).read_text(), controller))
+        includes.append(CONTROLLER_DECK.name)
+        names += CONTROLLER_WAVES
+    (workdir / "models.spice").write_text("".join(f".include {path}\n" for path in includes))
     text = set_params((root / DECK).read_text(), params)
     (workdir / DECK.name).write_text(text)
 
@@ -90,10 +137,9 @@ def simulate(params, workdir, header, netlist, root):
     (workdir / "modulator.log").write_text(log)
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited with {result.returncode}, see {workdir}/modulator.log")
-    for line in log.splitlines():
-        if "rror" in line and "no error" not in line.lower():
-            raise MeasurementError(f"ngspice reported: {line.strip()}")
-    names = ("v(clk)", "v(bit)", "v(vcm)", "v(xdut.y)")
+    failure = reported_failure(log)
+    if failure:
+        raise MeasurementError(f"ngspice reported: {failure}")
     return read_wrdata(workdir / "bits.txt", names=names), result.stdout
 
 
@@ -170,9 +216,40 @@ def power():
         report(name, figures[name])
 
 
+class ControllerRun(NamedTuple):
+    frame:  Frame
+    passed: int
+    window: tuple
+    bits:   np.ndarray
+    waves:  dict
+
+
+def run_testmode(window=TESTMODE_WINDOW):
+    """Modulator and test controller with test raised from the supply ramp.
+
+    The count sent on sout must equal the ones of bit over the counted
+    window, (start, stop) in clocks, which a model can count over too.
+    """
+    header, netlist, workdir, vdd = environment()
+    params = plan_params([0.0], TESTMODE_PLAN, vdd, test=True, controller=True)
+    waves, _ = simulate(params, workdir, header, netlist, Path.cwd().resolve(),
+                        controller={"window_low": window[0], "window_high": window[1]})
+
+    time, clock = waves["time"], waves["v(clk)"]
+    bits = sample_bits(time, clock, waves["v(bit)"], vdd, edge="rising")
+    frame = decode_frame(mid_clock_samples(time, clock, waves["v(sout)"], vdd))
+    counted = check_count(bits, frame)
+    passed = check_pass(mid_clock_samples(time, clock, waves["v(pass)"], vdd), frame, *window)
+    return ControllerRun(frame, passed, counted, bits, waves)
+
+
 def testmode():
-    _, bits, _ = run_plan([0.0], TESTMODE_PLAN, test=True)
-    report("count", round(level_densities(bits, *TESTMODE_PLAN)[0] * TESTMODE_PLAN.counted))
+    run = run_testmode()
+    report("count", run.frame.count)
+    report("pass", run.passed)
+    report("window_low", TESTMODE_WINDOW[0])
+    report("window_high", TESTMODE_WINDOW[1])
+    report("window_start_clock", run.window[0])
 
 
 def overload():
