@@ -9,7 +9,7 @@ CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 
-.PHONY: all netlists core typ corners mc crossings test pytest signoff pending clean
+.PHONY: all netlists core typ corners mc model crossings selftest selftest-sim test pytest signoff pending clean
 
 all: netlists
 
@@ -54,6 +54,11 @@ corners: netlists $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(CORNER))) \
 	  --samples 0 -j 6 --out build/corners/all
 
+# The model's parameters come from the block benches at the same corner.
+model: netlists $(LAYOUT)
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(strip $(CORNER))) \
+	  --samples 0 -j 3 --out build/model
+
 mc: netlists $(LAYOUT)
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 8 -j 6 --out build/mc
 
@@ -76,6 +81,14 @@ crossings: netlists $(LAYOUT)
 	  --out build/crossings/ff_1v98_85_rc_low > /dev/null & \
 	wait
 	$(PYTHON) -m hensd.crossings build/crossings doc/crossings.rst
+
+# ---- test controller ---------------------------------------------------------
+
+selftest: selftest-sim
+
+# Icarus benches, on a fresh bitstream from the model
+selftest-sim:
+	$(PYTHON) -m hensd.selftest --dir build/selftest
 
 # ---- tests -----------------------------------------------------------------
 

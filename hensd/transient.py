@@ -12,12 +12,17 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .bitstream import (DC3_PLAN, LINEARITY_PLAN, WindowPlan, clocks_needed, level_densities,
-                        sample_bits)
+from .bitstream import (DC3_PLAN, LINEARITY_PLAN, WindowPlan, clock_edges, clocks_needed,
+                        level_densities, sample_bits)
 from .controller import Frame, check_count, check_pass, decode_frame, mid_clock_samples
 from .errors import MeasurementError
+from .hold import HoldPlan, hold_decisions, hold_deck, hold_figures
 from .linearity import IDEAL_SPAN, density_error, fit_line
+from .model import LoopState, describe, window_count
 from .waveform import printed_values, read_wrdata
+
+# ngspice's own error lines; a deck's title may hold the letters
+ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
 
 CLOCK_HZ    = 2.56e6
 PERIOD      = 1.0 / CLOCK_HZ
@@ -49,7 +54,7 @@ CONTROLLER_MODEL = "test_controller.vvp"
 LEVEL_SLOTS      = 6
 PARAM_LINE       = re.compile(r"^\.param\s+(\w+)(\s*)=\s*\S.*$", re.MULTILINE)
 
-WAVES            = ("v(clk)", "v(bit)", "v(vcm)", "v(xdut.y)")
+WAVES            = ("v(clk)", "v(bit)", "v(vcm)", "v(xdut.y)", "v(xdut.vref)")
 CONTROLLER_WAVES = ("v(sout)", "v(pass)")
 
 # ngspice runs on and exits 0 when d_cosim cannot load Icarus or the model,
@@ -97,7 +102,7 @@ def set_params(text, params):
 def reported_failure(log):
     """First line of an ngspice log that voids the run, or None."""
     for line in log.splitlines():
-        if "rror" in line and "no error" not in line.lower():
+        if ERROR_LINE.search(line) and "no error" not in line.lower():
             return line.strip()
         if any(failure in line for failure in COSIM_FAILURES):
             return line.strip()
@@ -112,7 +117,7 @@ def build_controller(workdir, root):
         raise MeasurementError(f"iverilog exited with {result.returncode}: {result.stderr.strip()}")
 
 
-def simulate(params, workdir, header, netlist, root, controller=None):
+def simulate(params, workdir, header, netlist, root, hold=None, hold_start=None, controller=None):
     """Run the modulator deck with params in workdir; return its waves and log.
 
     controller holds the .param values of the test controller's deck, which
@@ -129,6 +134,8 @@ def simulate(params, workdir, header, netlist, root, controller=None):
         includes.append(CONTROLLER_DECK.name)
         names += CONTROLLER_WAVES
     (workdir / "models.spice").write_text("".join(f".include {path}\n" for path in includes))
+    clocks = hold.clocks() if hold else 0
+    (workdir / "hold.spice").write_text(hold_deck(hold, hold_start, clocks))
     text = set_params((root / DECK).read_text(), params)
     (workdir / DECK.name).write_text(text)
 
@@ -140,15 +147,65 @@ def simulate(params, workdir, header, netlist, root, controller=None):
     failure = reported_failure(log)
     if failure:
         raise MeasurementError(f"ngspice reported: {failure}")
-    return read_wrdata(workdir / "bits.txt", names=names), result.stdout
+    waves = read_wrdata(workdir / "bits.txt", names=names)
+    if hold:
+        waves["hold"] = read_wrdata(workdir / "hold.txt", names=("i(vyprobe)", "i(vinprobe)"),
+                                    repeats=True)
+    return waves, result.stdout
 
 
-def run_plan(deltas, plan, test=False):
+def hold_start_time(plan):
+    """First rising edge after the counted windows, where a hold phase begins."""
+    return CLOCK_START + (clocks_needed(*plan) + 2) * PERIOD
+
+
+def run_plan(deltas, plan, test=False, hold=None):
     header, netlist, workdir, vdd = environment()
     waves, log = simulate(plan_params(deltas, plan, vdd, test), workdir, header, netlist,
-                          Path.cwd().resolve())
+                          Path.cwd().resolve(), hold, hold_start_time(plan))
     bits = sample_bits(waves["time"], waves["v(clk)"], waves["v(bit)"], vdd, edge="rising")
     return waves, bits, log
+
+
+def hold_parameters(waves, plan, hold, vdd, source):
+    """Model parameters from the hold phase of the same run."""
+    start = hold_start_time(plan)
+    decisions = hold_decisions(waves["time"], waves["v(clk)"], waves["v(bit)"], vdd, start,
+                               hold.clocks())
+    return hold_figures(hold, start, waves["hold"], decisions, source).params
+
+
+def window_state(waves, bits, first, vdd):
+    """Integrator state of the transistor run at the decision of the first counted bit.
+
+    bits[m] is the decision of rising edge m - 1, so the first counted bit
+    was decided at edge first - 1 from y there, after the decision bits[first - 1].
+    """
+    if first < 2:
+        raise MeasurementError("a counted window needs two clocks ahead of it")
+    edges = clock_edges(waves["time"], waves["v(clk)"], vdd, edge="rising")
+    at = edges[first - 1]
+    y = np.interp(at, waves["time"], waves["v(xdut.y)"] - waves["v(xdut.vref)"])
+    previous = int(bits[first - 1])
+    run = 1
+    while first - 1 - run >= 0 and bits[first - 1 - run] == previous:
+        run += 1
+    return LoopState(float(y), previous, run)
+
+
+def model_densities(params, waves, bits, deltas, plan, vdd):
+    """The model's density over each counted window, started from the transistor state."""
+    densities = []
+    for level, delta in enumerate(deltas):
+        first = plan.discard_first + level * (plan.counted + plan.discard_later)
+        state = window_state(waves, bits, first, vdd)
+        densities.append(window_count(params, delta, plan.counted, state) / plan.counted)
+    return np.array(densities)
+
+
+def report_parameters(params):
+    for line in describe(params):
+        print(line)
 
 
 def recovery_clocks(bits, start, window=RECOVERY_WINDOW, band=RECOVERY_BAND):
@@ -175,8 +232,8 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def level_bench(deltas, plan):
-    waves, bits, _ = run_plan(deltas, plan)
+def level_bench(deltas, plan, hold=None):
+    waves, bits, _ = run_plan(deltas, plan, hold=hold)
     densities = level_densities(bits, *plan)
     vcm = float(np.median(waves["v(vcm)"][waves["time"] > CLOCK_START]))
     vin = vcm + np.asarray(deltas)
@@ -188,13 +245,24 @@ def level_bench(deltas, plan):
     report("offset_mv", 1e3 * line.offset)
     report("deviation", line.deviation)
     report("density_error", density_error(vin, densities, vcm))
-    return densities
+    return waves, bits, densities
 
 
 def dc3():
-    densities = level_bench([-0.1, 0.0, 0.1], DC3_PLAN)
+    deltas = [-0.1, 0.0, 0.1]
+    hold = HoldPlan()
+    waves, bits, densities = level_bench(deltas, DC3_PLAN, hold)
     for label, density in zip(("low", "mid", "high"), densities):
         report(f"density_{label}", density)
+
+    # model against transistors, each window from the transistor state
+    vdd = environment()[3]
+    params = hold_parameters(waves, DC3_PLAN, hold, vdd, "hold phase of this run")
+    report_parameters(params)
+    model = model_densities(params, waves, bits, deltas, DC3_PLAN, vdd)
+    for delta, density in zip(deltas, model):
+        print(f"model density at {delta:+.3f} V: {density:.4f}")
+    report("model_error", float(np.max(np.abs(model - densities))))
 
 
 def linearity():
@@ -203,7 +271,7 @@ def linearity():
 
 
 def input_range():
-    densities = level_bench([-RANGE_V, 0.0, RANGE_V], DC3_PLAN)
+    _, _, densities = level_bench([-RANGE_V, 0.0, RANGE_V], DC3_PLAN)
     report("range_margin", float(np.min(np.minimum(densities, 1 - densities))))
 
 
