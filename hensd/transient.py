@@ -307,7 +307,10 @@ def run_testmode(window=TESTMODE_WINDOW, hold=None):
     bits = sample_bits(time, clock, waves["v(bit)"], vdd, edge="rising")
     frame = decode_frame(mid_clock_samples(time, clock, waves["v(sout)"], vdd))
     counted = check_count(bits, frame)
-    passed = check_pass(mid_clock_samples(time, clock, waves["v(pass)"], vdd), frame, *window)
+    # test falls as a hold phase begins, which must clear pass
+    main_clocks = clocks_needed(*TESTMODE_PLAN) + 2
+    passed = check_pass(mid_clock_samples(time, clock, waves["v(pass)"], vdd)[:main_clocks], frame,
+                        *window)
     return ControllerRun(frame, passed, counted, bits, waves)
 
 
