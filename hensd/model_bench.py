@@ -65,17 +65,19 @@ def mirror_curves(folder):
 
 
 def transition_charges(values, slope):
-    """Charge into y per DAC transition after runs of 1, 4 and 16 clocks.
+    """Charge into y per DAC transition that ends a run of 1, 4 and 16 clocks.
 
-    The DAC bench gives the same-sign charge into X after each run length
-    for both orders of the states. Their mean, through the mirror's slope,
-    is the charge into y.
+    The DAC bench leaves a long idle run for n clocks and returns, and
+    prints the mean same-sign charge into X of those two transitions, for
+    both orders of the states. The first transition ends a run of 16 or
+    more, so q(n) = 2 mean(n) - q(16), with q(16) = mean(16). The mirror's
+    slope carries the charge from X to y.
     """
-    charges = []
+    means = {}
     for run in (1, 4, 16):
         into_x = [single(values, f"same_sign_fc_run{run}_from_{start}")[0] for start in ("dump", "x")]
-        charges.append(1e-15 * float(np.mean(into_x)) * slope)
-    return tuple(charges)
+        means[run] = 1e-15 * float(np.mean(into_x))
+    return tuple((2 * means[run] - means[16]) * slope for run in (1, 4, 16))
 
 
 def comparator_trips(values):

@@ -47,8 +47,9 @@ def test_parameters_of_an_ideal_front_end(tmp_path):
     assert params.bias_error() == pytest.approx(0.0, abs=1e-12)
     assert params.resistance == pytest.approx(250e6)
     assert params.capacitance == pytest.approx(2.1e-12)
-    # charge into X of the mean of both run orders, into y through the slope
-    expected = [1e-15 * np.mean(pair) * -1 / 3 for pair in ((0.3, -0.1), (0.6, 0.2), (-0.9, -1.1))]
+    # means of both run orders 0.1, 0.4 and -1.0 fC into X; a run of n ends
+    # one transition of the pair and a run of 16 the other
+    expected = [1e-15 * (2 * mean + 1.0) * -1 / 3 for mean in (0.1, 0.4)] + [1e-15 * -1.0 * -1 / 3]
     assert params.transition_charge == pytest.approx(expected, rel=1e-3)
     # trips in vref - y of -0.5 mV rising and +1.5 mV falling
     assert params.offset == pytest.approx(-0.5e-3)
