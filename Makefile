@@ -9,7 +9,7 @@ CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 
-.PHONY: all netlists core typ corners mc model crossings selftest selftest-sim test pytest signoff pending clean
+.PHONY: all netlists core typ corners mc model crossings selftest selftest-sim datasheet test pytest signoff pending clean
 
 all: netlists
 
@@ -89,6 +89,12 @@ selftest: selftest-sim
 # Icarus benches, on a fresh bitstream from the model
 selftest-sim:
 	$(PYTHON) -m hensd.selftest --dir build/selftest
+
+# ---- datasheet -------------------------------------------------------------
+
+# Tables and plots from the runs under build/; a missing run stops it.
+datasheet:
+	$(PYTHON) -m hensd.datasheet
 
 # ---- tests -----------------------------------------------------------------
 
