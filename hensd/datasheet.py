@@ -34,13 +34,13 @@ EXTRACTED     = "fvf_integrator, extracted by Magic"
 CORE_PREFIX   = "fvf."
 FRAME_BITS    = 9
 
-# Benches that make corners does not run; their rows come from the sign-off run.
+# Benches that make corners does not run. Their rows come from the sign-off run.
 SIGNOFF_BENCHES = ("linearity", "selftest", "flow")
 
 # Benches with no transistor netlist
 NETLIST_OF_BENCH = {"model": "model", "selftest": "RTL", "flow": "routed controller"}
 
-# Short names of the rows; a row not listed keeps its about text.
+# Short names of the rows. A row not listed keeps its about text.
 LABELS = {
     "function_typ":         "Density error at vcm and vcm +/- 0.1 V",
     "function":             "Density error at vcm and vcm +/- 0.1 V",
@@ -317,7 +317,7 @@ def worst(row, values):
 
 
 def corner_worsts(row, entries, corners, source="values.csv"):
-    """Worst value of a row at each corner; a corner with no value fails."""
+    """Worst value of a row at each corner, where a corner with no value fails."""
     found = {}
     for where, value, _ in entries:
         found.setdefault(where, []).append(value)
@@ -328,7 +328,7 @@ def corner_worsts(row, entries, corners, source="values.csv"):
 
 
 def sample_worst(row, entries, corner, source="values.csv"):
-    """Worst value over the mismatch samples of a row; every sample must be there."""
+    """Worst value over the mismatch samples of a row, which must all be there."""
     samples = {}
     for where, value, _ in entries:
         match = re.fullmatch(rf"{re.escape(corner)} sample (\d+)", where)
@@ -466,7 +466,7 @@ def rounded(value, decimals):
 # ----------------------------------------------------------------------------
 
 def simple_table(header, rows):
-    """An rst simple table; an empty cell is an error, never a blank."""
+    """An rst simple table, in which an empty cell is an error."""
     rows = [[str(cell) for cell in row] for row in rows]
     for row in rows:
         if len(row) != len(header) or any(not cell.strip() for cell in row):

@@ -172,7 +172,7 @@ STEPS  = 40
 
 
 def frame_waves(count, start_edge, edges=30, bits=None):
-    """clk from t = 0.5, test high from t = 0; sout and pass move 0.05 after rising edges."""
+    """clk from t = 0.5 and test high from t = 0, with sout and pass moving 0.05 after rising edges."""
     time = np.arange(int((edges + 2) * STEPS)) * PERIOD / STEPS
     phase = (time - 0.5) / PERIOD
     clock = np.where((time >= 0.5) & (phase % 1 < 0.5), 1.8, 0.0)
