@@ -79,24 +79,30 @@ extracted core from R13 on.
      - major
      - The controller and the benches wait 64 clocks; the model starts each
        window from the transistor state.
-     - testmode from the supply ramp (count 192 at tt_1v80_27)
-     - bench waits 64 clocks; controller and model not built yet
+     - testmode from the supply ramp at every corner, with the controller in
+       Icarus through d_cosim: counts 190, 176 and 200 at tt, ss and ff,
+       model within 1 count (row 6)
+     - closed
    * - R8
      - A clock gate enabled by test stops on the edge that would show test
        falling, so pass stays high.
      - major
      - Synchroniser on the free-running clock, gate enabled by synchronised
        test or busy, return to idle clears pass, sout and the count.
-     - selftest
-     - controller not built yet
+     - selftest: the cases of two entries with different windows, test
+       dropped in the settling time, the count, the frame and after pass, a
+       one-clock test pulse and reset during a count, 0 failures; reset test
+       0 unknown outputs
+     - closed
    * - R9
      - A 256-clock count depends on the integrator state at both ends by up to
        two counts, most of the 0.01 agreement limit.
      - major
      - Model windows start from the transistor run's state, with parameters
        from the same ngspice run and netlist.
-     - dc3.model_error
-     - model not built yet
+     - dc3.model_error, parameters from a hold phase of the same run: at most
+       0.0039 at every corner and over 8 mismatch samples (row 0.01)
+     - closed
    * - R10
      - At ss_1v62_m20 R is about 333 kOhm and vcm + 0.18 V overloads.
      - minor
@@ -122,8 +128,10 @@ extracted core from R13 on.
        voltage; the model must take M3 against M2 current over the full input
        range in both DAC states, and the charge per DAC transition, from the
        corner's block run.
-     - linearity at tt_1v80_27 (deviation 0.0041); model not built yet
-     - circuit part closed; model part open
+     - linearity at tt_1v80_27; model: the mirror bench's curve in both DAC
+       states and the charge by run length from iref_dac_tran, peak SNDR
+       53.9 dB to 55.9 dB over the corners
+     - closed
    * - R13
      - The thermal parts of the noise alone exceed 40 uVrms (54 uVrms at
        ff_1v98_85), and a 1:1 mirror still read 41 uVrms thermal.
@@ -150,7 +158,9 @@ extracted core from R13 on.
      - The DAC tail steps down as the current enters X, and a gate capacitor
        returns the lost charge.
      - iref_dac_tran, every corner: 0.32, 0.50 and 1.25 fC at tt, ss and ff
-       (row 2 fC)
+       (row 2 fC); the model takes the charge by run length, and its tests
+       check the 0.42 k rule through the transfer curve, since the half-clock
+       delay changes the transition rate (doc/failures.rst 1.22)
      - closed
    * - R16
      - At ss_1v62_m20 the full scale is +/- 0.164 V, and vcm - 0.16 V gave a
