@@ -287,14 +287,22 @@ def spectrum(bits):
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size < 1024 or not np.isin(bits, (0, 1)).all():
         raise MeasurementError("the bitstream must be at least 1024 bits of 0 or 1")
-    window = blackmanharris(bits.size, sym=False)
-    return np.abs(np.fft.rfft((2.0 * bits - 1.0) * window)) ** 2
+    return level_spectrum(2.0 * bits - 1.0)
+
+
+def level_spectrum(levels):
+    levels = np.asarray(levels, dtype=float)
+    window = blackmanharris(levels.size, sym=False)
+    return np.abs(np.fft.rfft(levels * window)) ** 2
 
 
 def sndr_db(bits, signal_bin=SIGNAL_BIN, band_hz=BAND_HZ):
     """Signal to noise and distortion in the band, from a coherent sine."""
-    power = spectrum(bits)
-    top = band_bins(len(bits), band_hz)
+    return band_sndr_db(spectrum(bits), len(bits), signal_bin, band_hz)
+
+
+def band_sndr_db(power, clocks, signal_bin=SIGNAL_BIN, band_hz=BAND_HZ):
+    top = band_bins(clocks, band_hz)
     if not LOBE_BINS * 2 < signal_bin < top - LOBE_BINS:
         raise MeasurementError(f"signal bin {signal_bin} lies too near DC or the band edge (bin {top})")
     signal = power[signal_bin - LOBE_BINS:signal_bin + LOBE_BINS + 1].sum()

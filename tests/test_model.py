@@ -9,7 +9,8 @@ import pytest
 
 from hensd.errors import MeasurementError
 from hensd.model import (FULL_SCALE_V, PERIOD, RECORD_CLOCKS, LoopParameters, LoopState,
-                         drive_volts, equivalent_input, harmonic_db, input_noise, nominal_parameters, simulate, sine, sndr_db,
+                         band_sndr_db, drive_volts, equivalent_input, harmonic_db,
+                         level_spectrum, input_noise, nominal_parameters, simulate, sine, sndr_db,
                          window_count)
 from hensd.noise import integrate_noise
 
@@ -97,7 +98,7 @@ def test_transition_charge_balances_the_density(charges):
     clocks = 4096
     step = (params.integrator_currents(0.0)[1] - params.integrator_currents(0.0)[0]) * PERIOD
     for volts in (0.0, 0.1, -0.15):
-        bits, _, end = simulate(params, np.full(clocks, volts), LoopState())
+        bits, _, _ = simulate(params, np.full(clocks, volts), LoopState())
         shift = bits.mean() - density(IDEAL, volts, clocks)
         runs = np.diff(np.flatnonzero(np.diff(np.concatenate(([0], bits))) != 0))
         charge = sum(np.interp(np.log2(runs), np.log2((1, 4, 16)), charges))
@@ -154,13 +155,10 @@ def test_sndr_of_a_coherent_sine_in_white_noise():
     clocks = RECORD_CLOCKS
     signal = 0.5 * np.sin(2 * np.pi * 25 * np.arange(clocks) / clocks)
     levels = signal + 0.05 * rng.standard_normal(clocks)
-    from hensd import model
     expected = 10 * np.log10(0.125 / (0.0025 * 2 * 10e3 / 2.56e6))
-    power = np.abs(np.fft.rfft(levels * model.blackmanharris(clocks, sym=False))) ** 2
-    top = model.band_bins(clocks)
-    signal_power = power[21:30].sum()
-    assert 10 * np.log10(signal_power / (power[4:top + 1].sum() - signal_power)) == \
-        pytest.approx(expected, abs=0.5)
+    assert band_sndr_db(level_spectrum(levels), clocks) == pytest.approx(expected, abs=0.5)
+    doubled = signal + 0.1 * rng.standard_normal(clocks)
+    assert band_sndr_db(level_spectrum(doubled), clocks) == pytest.approx(expected - 6.02, abs=0.5)
 
 
 def test_spectrum_rejects_bad_bitstreams():
