@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# config.mk   OpenROAD flow settings of the test controller
+# ----------------------------------------------------------------------------
+
+PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+KIT_LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ---- design ----------------------------------------------------------------
+
+export DESIGN_NAME        = test_controller
+export DESIGN_NICKNAME    = test_controller
+export PLATFORM           = sky130hd
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/test_controller.sv
+export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# ---- timing corners --------------------------------------------------------
+
+# Slowest and fastest Liberty that cover the modulator's corners (1.62 V to
+# 1.98 V, -20 C to 85 C); the cold views are the slower at 1.6 V and the
+# faster at 1.95 V.
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES    = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# ---- floorplan and placement -----------------------------------------------
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.6
+
+# ---- reports ---------------------------------------------------------------
+
+export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_report.tcl
