@@ -9,7 +9,8 @@ CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 
-.PHONY: all netlists core typ corners mc crossings test pytest signoff pending clean
+.PHONY: all netlists core typ corners mc crossings selftest selftest-flow test pytest signoff \
+        pending clean
 
 all: netlists
 
@@ -77,12 +78,28 @@ crossings: netlists $(LAYOUT)
 	wait
 	$(PYTHON) -m hensd.crossings build/crossings doc/crossings.rst
 
+# ---- test controller -------------------------------------------------------
+
+FLOW_DIR     := build/flow
+FLOW_NETLIST := $(FLOW_DIR)/results/sky130hd/test_controller/base/6_final.v
+FLOW_SOURCES := rtl/test_controller.sv $(wildcard flow/*)
+
+# The routed netlist is also the power bench's idle controller.
+$(FLOW_NETLIST): $(FLOW_SOURCES)
+	@mkdir -p $(FLOW_DIR)
+	flow/run.sh $(FLOW_DIR) > $(FLOW_DIR)/flow.log 2>&1 || { tail -30 $(FLOW_DIR)/flow.log; exit 1; }
+
+selftest-flow: $(FLOW_NETLIST)
+	$(PYTHON) -m hensd.flow_report $(FLOW_DIR)
+
+selftest: selftest-flow
+
 # ---- tests -----------------------------------------------------------------
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(LAYOUT)
+signoff: netlists $(LAYOUT) $(FLOW_NETLIST)
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 

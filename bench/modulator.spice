@@ -4,7 +4,8 @@ hensd whole modulator at stepped DC inputs
 * ----------------------------------------------------------------------------
 
 * models.spice in the run folder includes the PDK corner, the leaf netlists and
-* spice/hensd.spice. python3 -m hensd.transient writes it and sets the .param
+* spice/hensd.spice, and for the power bench the idle test controller
+* (bench/controller_gates.spice). python3 -m hensd.transient writes it and sets the .param
 * lines below, one bench at a time (dc3, linearity, range, power, testmode,
 * overload), so the deck can also be run by hand from such a folder.
 .include models.spice

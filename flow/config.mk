@@ -29,6 +29,16 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.6
 
+# ---- clock tree ------------------------------------------------------------
+
+# The tree carries 2.56 MHz to some 40 sinks, and the idle controller's power
+# is mostly its free-running branch. Small buffers serve, and no delay buffers
+# or dummy loads are added to match that branch with the gated one, because
+# the hold repair covers the few paths between the two.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -buf_list sky130_fd_sc_hd__clkbuf_2 \
+                  -dont_use_dummy_load -no_insertion_delay
+
 # ---- reports ---------------------------------------------------------------
 
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_report.tcl

@@ -13,6 +13,7 @@ import numpy as np
 
 from .bitstream import (DC3_PLAN, LINEARITY_PLAN, WindowPlan, clocks_needed, level_densities,
                         sample_bits)
+from . import gatelevel
 from .errors import MeasurementError
 from .linearity import IDEAL_SPAN, density_error, fit_line
 from .waveform import printed_values, read_wrdata
@@ -39,6 +40,7 @@ RECOVERY_BAND   = 0.05
 # ---- deck ------------------------------------------------------------------
 
 DECK       = Path("bench") / "modulator.spice"
+CONTROLLER = Path("bench") / "controller_gates.spice"
 LEVEL_SLOTS = 6
 PARAM_LINE = re.compile(r"^\.param\s+(\w+)(\s*)=\s*\S.*$", re.MULTILINE)
 
@@ -76,12 +78,12 @@ def set_params(text, params):
 
 # ---- run -------------------------------------------------------------------
 
-def simulate(params, workdir, header, netlist, root):
+def simulate(params, workdir, header, netlist, root, extra=()):
     """Run the modulator deck with params in workdir; return its waves and log."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "models.spice").write_text(
-        f".include {header}\n.include {netlist}\n.include {root}/spice/hensd.spice\n")
+    includes = [header, netlist, root / "spice" / "hensd.spice", *extra]
+    (workdir / "models.spice").write_text("".join(f".include {path}\n" for path in includes))
     text = set_params((root / DECK).read_text(), params)
     (workdir / DECK.name).write_text(text)
 
@@ -97,10 +99,15 @@ def simulate(params, workdir, header, netlist, root):
     return read_wrdata(workdir / "bits.txt", names=names), result.stdout
 
 
-def run_plan(deltas, plan, test=False):
+def run_plan(deltas, plan, test=False, controller=False):
     header, netlist, workdir, vdd = environment()
-    waves, log = simulate(plan_params(deltas, plan, vdd, test), workdir, header, netlist,
-                          Path.cwd().resolve())
+    root = Path.cwd().resolve()
+    extra = []
+    if controller:
+        extra = [Path(workdir) / "test_controller.spice", root / CONTROLLER]
+        gatelevel.convert_file(root / gatelevel.FLOW_NETLIST, [netlist], extra[0])
+    waves, log = simulate(plan_params(deltas, plan, vdd, test), workdir, header, netlist, root,
+                          extra)
     bits = sample_bits(waves["time"], waves["v(clk)"], waves["v(bit)"], vdd, edge="rising")
     return waves, bits, log
 
@@ -162,7 +169,7 @@ def input_range():
 
 
 def power():
-    _, _, log = run_plan([0.0], POWER_PLAN)
+    _, _, log = run_plan([0.0], POWER_PLAN, controller=True)
     figures = {name: values[-1] for name, values in printed_values(log).items()}
     for name in ("supply_uw", "ibias_v", "bias_margin_v"):
         if name not in figures:
