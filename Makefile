@@ -9,7 +9,8 @@ CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 
-.PHONY: all netlists core typ corners mc model crossings selftest selftest-sim datasheet test pytest signoff pending clean
+.PHONY: all netlists core typ corners mc model crossings selftest selftest-sim selftest-flow \
+        datasheet test pytest signoff pending clean
 
 all: netlists
 
@@ -50,7 +51,7 @@ comma   := ,
 empty   :=
 space   := $(empty) $(empty)
 
-corners: netlists $(LAYOUT)
+corners: netlists $(LAYOUT) $(FLOW_NETLIST)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(CORNER))) \
 	  --samples 0 -j 6 --out build/corners/all
 
@@ -82,13 +83,25 @@ crossings: netlists $(LAYOUT)
 	wait
 	$(PYTHON) -m hensd.crossings build/crossings doc/crossings.rst
 
-# ---- test controller ---------------------------------------------------------
+# ---- test controller -------------------------------------------------------
 
-selftest: selftest-sim
+FLOW_DIR     := build/flow
+FLOW_NETLIST := $(FLOW_DIR)/results/sky130hd/test_controller/base/6_final.v
+FLOW_SOURCES := rtl/test_controller.sv $(wildcard flow/*)
+
+selftest: selftest-sim selftest-flow
 
 # Icarus benches, on a fresh bitstream from the model
 selftest-sim:
 	$(PYTHON) -m hensd.selftest --dir build/selftest
+
+# The routed netlist is also the power bench's idle controller.
+$(FLOW_NETLIST): $(FLOW_SOURCES)
+	@mkdir -p $(FLOW_DIR)
+	flow/run.sh $(FLOW_DIR) > $(FLOW_DIR)/flow.log 2>&1 || { tail -30 $(FLOW_DIR)/flow.log; exit 1; }
+
+selftest-flow: $(FLOW_NETLIST)
+	$(PYTHON) -m hensd.flow_report $(FLOW_DIR)
 
 # ---- datasheet -------------------------------------------------------------
 
@@ -101,7 +114,7 @@ datasheet:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(LAYOUT)
+signoff: netlists $(LAYOUT) $(FLOW_NETLIST)
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 

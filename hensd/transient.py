@@ -15,6 +15,7 @@ import numpy as np
 from .bitstream import (DC3_PLAN, LINEARITY_PLAN, WindowPlan, clock_edges, clocks_needed,
                         level_densities, sample_bits)
 from .controller import Frame, check_count, check_pass, decode_frame, mid_clock_samples
+from . import gatelevel
 from .errors import MeasurementError
 from .hold import HoldPlan, hold_decisions, hold_deck, hold_figures
 from .linearity import IDEAL_SPAN, density_error, fit_line
@@ -48,6 +49,7 @@ RECOVERY_BAND   = 0.05
 # ---- deck ------------------------------------------------------------------
 
 DECK             = Path("bench") / "modulator.spice"
+IDLE_DECK        = Path("bench") / "controller_idle.spice"
 CONTROLLER_DECK  = Path("bench") / "controller_cosim.spice"
 CONTROLLER_RTL   = Path("rtl") / "test_controller.sv"
 CONTROLLER_MODEL = "test_controller.vvp"
@@ -274,44 +276,45 @@ def input_range():
     report("range_margin", float(np.min(np.minimum(densities, 1 - densities))))
 
 
+def idle_controller(header, netlist, workdir, root, vdd):
+    """Supply power of the routed test controller, idle, in its own deck."""
+    folder = Path(workdir) / "controller"
+    folder.mkdir(parents=True, exist_ok=True)
+    gatelevel.convert_file(root / gatelevel.FLOW_NETLIST, [netlist], folder / "test_controller.spice")
+    (folder / "models.spice").write_text(
+        f".include {header}\n.include {netlist}\n.include test_controller.spice\n")
+    (folder / IDLE_DECK.name).write_text((root / IDLE_DECK).read_text())
+    result = subprocess.run(["ngspice", "-b", IDLE_DECK.name], cwd=folder, capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    (folder / "controller.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode}, see {folder}/controller.log")
+    failure = reported_failure(log)
+    if failure:
+        raise MeasurementError(f"ngspice reported: {failure}")
+    figures = {name: values[-1] for name, values in printed_values(log).items()}
+    for name in ("controller_uw", "idle_sout_v", "idle_pass_v"):
+        if name not in figures:
+            raise MeasurementError(f"the controller deck printed no {name}")
+    if max(figures["idle_sout_v"], figures["idle_pass_v"]) > vdd / 2:
+        raise MeasurementError("sout or pass rose while the controller was idle")
+    return figures["controller_uw"]
+
+
 def power():
     _, _, log = run_plan([0.0], POWER_PLAN)
     figures = {name: values[-1] for name, values in printed_values(log).items()}
     for name in ("supply_uw", "ibias_v", "bias_margin_v"):
         if name not in figures:
             raise MeasurementError(f"the modulator deck printed no {name}")
-        report(name, figures[name])
-
-
-class ControllerRun(NamedTuple):
-    frame:  Frame
-    passed: int
-    window: tuple
-    bits:   np.ndarray
-    waves:  dict
-
-
-def run_testmode(window=TESTMODE_WINDOW, hold=None):
-    """Modulator and test controller with test raised from the supply ramp.
-
-    The count sent on sout must equal the ones of bit over the counted
-    window, (start, stop) in clocks, which a model can count over too.
-    """
     header, netlist, workdir, vdd = environment()
-    params = plan_params([0.0], TESTMODE_PLAN, vdd, test=True, controller=True)
-    waves, _ = simulate(params, workdir, header, netlist, Path.cwd().resolve(), hold,
-                        hold_start_time(TESTMODE_PLAN),
-                        controller={"window_low": window[0], "window_high": window[1]})
-
-    time, clock = waves["time"], waves["v(clk)"]
-    bits = sample_bits(time, clock, waves["v(bit)"], vdd, edge="rising")
-    frame = decode_frame(mid_clock_samples(time, clock, waves["v(sout)"], vdd))
-    counted = check_count(bits, frame)
-    # test falls as a hold phase begins, which must clear pass
-    main_clocks = clocks_needed(*TESTMODE_PLAN) + 2
-    passed = check_pass(mid_clock_samples(time, clock, waves["v(pass)"], vdd)[:main_clocks], frame,
-                        *window)
-    return ControllerRun(frame, passed, counted, bits, waves)
+    controller = idle_controller(header, netlist, workdir, Path.cwd().resolve(), vdd)
+    report("modulator_uw", figures["supply_uw"])
+    report("controller_uw", controller)
+    report("supply_uw", figures["supply_uw"] + controller)
+    report("ibias_v", figures["ibias_v"])
+    report("bias_margin_v", figures["bias_margin_v"])
 
 
 def testmode():
