@@ -276,11 +276,16 @@ def input_range():
     report("range_margin", float(np.min(np.minimum(densities, 1 - densities))))
 
 
-def idle_controller(header, netlist, workdir, root, vdd):
-    """Supply power of the routed test controller, idle, in its own deck."""
+def prepare_controller(netlist, workdir, root):
+    """The routed controller as a subcircuit of kit cells, in its own run folder."""
     folder = Path(workdir) / "controller"
     folder.mkdir(parents=True, exist_ok=True)
     gatelevel.convert_file(root / gatelevel.FLOW_NETLIST, [netlist], folder / "test_controller.spice")
+    return folder
+
+
+def idle_controller(header, netlist, folder, root, vdd):
+    """Supply power of the routed test controller, idle, in its own deck."""
     (folder / "models.spice").write_text(
         f".include {header}\n.include {netlist}\n.include test_controller.spice\n")
     (folder / IDLE_DECK.name).write_text((root / IDLE_DECK).read_text())
@@ -303,13 +308,17 @@ def idle_controller(header, netlist, workdir, root, vdd):
 
 
 def power():
+    # a netlist that cannot be converted stops the bench before any run
+    header, netlist, workdir, vdd = environment()
+    root = Path.cwd().resolve()
+    folder = prepare_controller(netlist, workdir, root)
+
     _, _, log = run_plan([0.0], POWER_PLAN)
     figures = {name: values[-1] for name, values in printed_values(log).items()}
     for name in ("supply_uw", "ibias_v", "bias_margin_v"):
         if name not in figures:
             raise MeasurementError(f"the modulator deck printed no {name}")
-    header, netlist, workdir, vdd = environment()
-    controller = idle_controller(header, netlist, workdir, Path.cwd().resolve(), vdd)
+    controller = idle_controller(header, netlist, folder, root, vdd)
     report("modulator_uw", figures["supply_uw"])
     report("controller_uw", controller)
     report("supply_uw", figures["supply_uw"] + controller)
