@@ -9,7 +9,7 @@ CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 
-.PHONY: all netlists core typ corners mc model crossings selftest selftest-sim selftest-flow \
+.PHONY: all netlists core typ corners mc model single crossings selftest selftest-sim selftest-flow \
         datasheet test pytest signoff pending clean
 
 all: netlists
@@ -54,6 +54,12 @@ space   := $(empty) $(empty)
 corners: netlists $(LAYOUT) $(FLOW_NETLIST)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(CORNER))) \
 	  --samples 0 -j 6 --out build/corners/all
+
+# Benches bound at typical alone: five-level linearity, the controller's
+# Icarus benches and its flow.
+single: netlists $(LAYOUT)
+	signoff sim $(CONFIG) linearity selftest flow --corner tt_1v80_27 --samples 0 -j 3 \
+	  --out build/single
 
 # The model's parameters come from the block benches at the same corner.
 model: netlists $(LAYOUT)

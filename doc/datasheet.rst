@@ -141,7 +141,7 @@ model      make model                          block benches at each corner, the
 mc         make mc                             dc3 over fixed-seed mismatch samples at tt_1v80_27
 crossings  make crossings                      the blocks' shortest benches at the corner crossings
 core       make core                           DRC, LVS and the loop bench of the drawn FVF core
-signoff    signoff run signoff/hensd.toml      rows that no other run holds (linearity, controller)
+single     make single                         benches bound at tt_1v80_27 alone (linearity, controller)
 =========  ==================================  ===================================================
 
 3.2 Characteristics at every corner

@@ -291,3 +291,18 @@ near the ends. The
 model counts each transition as it happens and takes the charge by run length
 from the DAC bench, and its test of the 0.42 k rule applies the bow through
 the transfer curve instead.
+
+1.23 The idle controller in the whole-modulator run
+---------------------------------------------------
+
+The power bench first ran the routed test controller inside the
+whole-modulator deck. Its 2,660 kit transistors made every Newton iteration
+about fifty times dearer, and the 130-clock run took 48.6 minutes at
+tt_1v80_27 against 45 s without it. A 50-clock window, which still gives the
+same modulator power to 0.01 %, took 14 minutes. The stock clock tree had
+first been built from 16x buffers with delay buffers, so that the idle
+controller alone drew 3.75 uW. The tree is now built from clkbuf_2 cells
+(flow/config.mk), and the controller runs in a deck of its own
+(bench/controller_idle.spice) with the same corner, supply level, clock and
+bit waveforms, whose supply power the bench adds to the modulator's. The two
+ways gave 7.968 uW and 7.993 uW at tt_1v80_27.

@@ -34,7 +34,7 @@ EXTRACTED     = "fvf_integrator, extracted by Magic"
 CORE_PREFIX   = "fvf."
 FRAME_BITS    = 9
 
-# Benches that make corners does not run. Their rows come from the sign-off run.
+# Benches that make corners does not run. Their rows come from make single.
 SIGNOFF_BENCHES = ("linearity", "selftest", "flow")
 
 # Benches with no transistor netlist
@@ -269,14 +269,14 @@ class Run:
 def runs_at(root, model=None, signoff=None):
     root = Path(root)
     model = Path(model) if model else root / "model"
-    signoff = Path(signoff) if signoff else root / "signoff" / "hensd"
+    single = Path(signoff) if signoff else root / "single"
     return {
         "corners":   Run("corners",   root / "corners" / "all",  "make corners"),
         "model":     Run("model",     model,                     "make model"),
         "mc":        Run("mc",        root / "mc",               "make mc"),
         "crossings": Run("crossings", root / "crossings",        "make crossings"),
         "core":      Run("core",      root / "signoff" / "core", "make core"),
-        "signoff":   Run("signoff",   signoff,                   "signoff run signoff/hensd.toml"),
+        "single":    Run("single",    single,                    "make single"),
     }
 
 
@@ -387,7 +387,7 @@ class Runs:
         if row.samples:
             return self.runs["mc"]
         if row.bench in SIGNOFF_BENCHES:
-            return self.runs["signoff"]
+            return self.runs["single"]
         return self.runs["corners"]
 
     def netlist(self, run, bench, corner):
@@ -1195,9 +1195,9 @@ def outputs(config, runs, reasons, doc):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("--runs", type=Path, default=Path("build"),
-                        help="folder holding corners/all, model, mc, crossings and signoff/")
+                        help="folder holding corners/all, model, mc, single, crossings and signoff/core")
     parser.add_argument("--model", type=Path, help="model run folder (default RUNS/model)")
-    parser.add_argument("--signoff", type=Path, help="sign-off run folder (default RUNS/signoff/hensd)")
+    parser.add_argument("--signoff", type=Path, help="run of the one-corner benches (default RUNS/single)")
     parser.add_argument("--config", type=Path, default=Path("signoff/hensd.toml"))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--doc", type=Path, default=Path("doc"))

@@ -61,6 +61,7 @@ in Magic. The blocks are listed in the following table.
 | iref_dac       | xschem leaf         | four 0.25 uA pfet_01v8_lvt units, cascode, steering switches, tail capacitor, dump diode with keep-alive |
 | comparator     | xschem leaf         | NMOS StrongARM with reset switches, SR latch of two kit nand2 cells |
 | hensd          | SPICE               | the leaves, kit delay and and2b cells for the clocks, dfxbp_1 retiming flop, output buffer |
+| test_controller | SystemVerilog      | test-mode synchroniser, clock gate, settling timer, ones counter, serial frame, window compare |
 
 The top-level ports are listed in the following table.
 
@@ -74,6 +75,20 @@ The top-level ports are listed in the following table.
 | clk    | digital input | 2.56 MHz modulator clock |
 | test   | digital input | selects the mid-rail tap as input |
 | bit    | digital output| retimed bitstream |
+
+The test controller (rtl/test_controller.sv) sits beside hensd on the same
+clk, test and bit. Its ports are listed in the following table.
+
+| Port        | Direction | Function |
+|-------------|-----------|----------|
+| clk         | input     | modulator clock, free-running |
+| rst_n       | input     | asynchronous reset, active low |
+| test        | input     | asynchronous, starts a test while high |
+| bit_in      | input     | hensd's bit, sampled on the rising edge |
+| win_lo[8:0] | input     | lowest passing count, static while test is high |
+| win_hi[8:0] | input     | highest passing count, static while test is high |
+| sout        | output    | start bit and count, MSB first, one bit a clock |
+| pass        | output    | high while win_lo <= count <= win_hi, after the frame |
 
 ## 3 Results
 
@@ -126,7 +141,48 @@ controller and the datasheet are not built yet, so the sndr, model_agreement
 and test_count rows have no figure. signoff/pending lists every row and part
 that is open, and `make test` prints it.
 
-## 4 Noise budget
+## 4 Model
+
+hensd/model.py steps the loop once a clock. The comparator decides on y
+against its trip point, which moves by the hysteresis with the last
+decision, and the DAC takes the decision half a clock later. The integrator
+current in each DAC state comes from the mirror bench's curve of current
+into y against input over the full scale, which holds the mirror ratio, its
+bend, the bias-removal error and the DAC current. A DAC transition adds the
+charge that the DAC bench reads for the run length that it ends, the leak is
+Ro C at y, and the input carries seeded noise with the noise bench's
+input-referred density, a .noise estimate. The model bench (`make model`)
+runs the mirror, iref_dac_tran, comparator_tran and noise benches at its
+corner, then a 2^16-clock record of a coherent 977 Hz sine at 18 amplitudes,
+and prints the peak SNDR in 10 kHz from a Blackman-Harris spectrum.
+
+dc3 compares the model with the transistors on the same run. After the three
+counted windows the deck holds y through 1 kOhm and steps vin, y and test
+(hensd/hold.py), so the integrator current in both DAC states, the charge by
+run length, Ro and C at y, the comparator's trip points and the tap are read
+on the same netlist and mismatch draw. Each model window starts from the
+transistor run's y and last bit. testmode counts with the model over the
+controller's own window in the same way, with the tap taken as the input
+that gives its integrator currents.
+
+MODEL_TABLE
+
+## 5 Test mode and logic
+
+While test is high, the input stage switches vin off and drives X from a
+divider tap, which puts the density near 0.7. The controller samples test
+through two flops on the free-running clock, leaves idle on the third rising
+edge, waits 64 clocks for the tap and the loop to settle, and counts the
+ones of bit over the next 256 clocks (rising edges 68 to 323 after test
+rises). It then sends a start bit and the 9-bit count on sout, MSB first,
+one bit a clock, and holds pass while win_lo <= count <= win_hi. test low
+returns it to idle and clears pass, sout and the count. The clock gate of the
+sequencer is enabled by the synchronised test or by a busy state, so only
+the synchroniser is clocked while idle.
+
+LOGIC_TABLE
+
+## 6 Noise budget
 
 The following table splits the input-referred noise by device group into its
 thermal and flicker parts, in uVrms from 10 Hz to 10 kHz, with the DAC feeding
@@ -151,7 +207,7 @@ extracted core is in section 3.
 M3 and M7 cost three times their share because of the 3:1 mirror, and the
 thermal parts alone exceed the 40 uVrms of the specification at every corner.
 
-## 5 Drawn core
+## 7 Drawn core
 
 The core is about 3500 um2 (signoff's fvf_integrator.area_um2). The M2 and M3
 units form one common-centroid column with a dummy at each end and a
@@ -163,10 +219,11 @@ DRC error in KLayout's or Magic's rules, an LVS match, and a phase margin of
 
 ![fvf_integrator layout](doc/plots/fvf_integrator.png)
 
-## 6 Use
+## 8 Use
 
 Two commands set up and check a fresh machine. The EDA tools (xschem, ngspice,
-Magic, KLayout) and the kit under $PDK_ROOT come with the machine.
+Magic, KLayout, Netgen, Icarus Verilog, Yosys and OpenROAD with its flow
+scripts under $FLOW_HOME) and the kit under $PDK_ROOT come with the machine.
 
 | Command     | What it does |
 |-------------|--------------|
@@ -181,12 +238,16 @@ The other targets are listed in the following table.
 | `make mc`        | dc3 over 8 fixed-seed mismatch samples at tt_1v80_27, into build/mc |
 | `make core`      | the Magic layout of fvf_integrator, DRC, LVS and the extracted core bench |
 | `make crossings` | each block's shortest bench at the crossings of the corners, into doc/crossings.rst |
+| `make model`     | the block benches and the model's SNDR sweep at each corner (CORNER=NAME for one), into build/model |
+| `make single`    | the benches bound at tt_1v80_27 alone (five-level linearity, selftest, flow), into build/single |
+| `make selftest`  | the controller's Icarus benches, then the stock OpenROAD flow into build/flow |
+| `make datasheet` | the tables and plots of doc/datasheet.rst from the runs under build/ |
 | `make netlists`  | the xschem netlists of the leaf cells |
 
 `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest) and
 calls `make test`.
 
-## 7 Sign-off
+## 9 Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine.
 It judges the figures that the benches print against the locked limits in
