@@ -326,6 +326,37 @@ def power():
     report("bias_margin_v", figures["bias_margin_v"])
 
 
+class ControllerRun(NamedTuple):
+    frame:  Frame
+    passed: int
+    window: tuple
+    bits:   np.ndarray
+    waves:  dict
+
+
+def run_testmode(window=TESTMODE_WINDOW, hold=None):
+    """Modulator and test controller with test raised from the supply ramp.
+
+    The count sent on sout must equal the ones of bit over the counted
+    window, (start, stop) in clocks, which a model can count over too.
+    """
+    header, netlist, workdir, vdd = environment()
+    params = plan_params([0.0], TESTMODE_PLAN, vdd, test=True, controller=True)
+    waves, _ = simulate(params, workdir, header, netlist, Path.cwd().resolve(), hold,
+                        hold_start_time(TESTMODE_PLAN),
+                        controller={"window_low": window[0], "window_high": window[1]})
+
+    time, clock = waves["time"], waves["v(clk)"]
+    bits = sample_bits(time, clock, waves["v(bit)"], vdd, edge="rising")
+    frame = decode_frame(mid_clock_samples(time, clock, waves["v(sout)"], vdd))
+    counted = check_count(bits, frame)
+    # test falls as a hold phase begins, which must clear pass
+    main_clocks = clocks_needed(*TESTMODE_PLAN) + 2
+    passed = check_pass(mid_clock_samples(time, clock, waves["v(pass)"], vdd)[:main_clocks], frame,
+                        *window)
+    return ControllerRun(frame, passed, counted, bits, waves)
+
+
 def testmode():
     hold = HoldPlan()
     run = run_testmode(hold=hold)

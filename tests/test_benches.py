@@ -77,6 +77,14 @@ def test_missing_environment_fails(monkeypatch):
         transient.environment()
 
 
+@pytest.mark.parametrize("bench", sorted(transient.BENCHES))
+def test_every_bench_stops_cleanly_outside_signoff(bench, monkeypatch, capsys):
+    # each bench must reach its environment check, not fail on its own wiring
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert transient.main([bench]) == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
 # ---- noise bench -----------------------------------------------------------
 
 def noise_folder(cases, tmp_path, levels=(300e-9, 400e-9)):
