@@ -164,7 +164,7 @@ The rows bound at the typical corner alone, over mismatch samples or with
 no analog corner are listed in the following table. Stretch rows are
 printed and gate nothing. The controller's rows come from Icarus (RTL) and
 from the OpenROAD flow on sky130hd at its slow and fast corners with a 5 %
-derate, and no analog corner bears on them.
+derate, and no analog corner bears on them, so their corner reads none.
 
 .. include:: datasheet_tables.rst
    :start-after: .. start of table one_corner
@@ -290,8 +290,9 @@ rises at 20 dB per decade, as first-order shaping gives.
    :width: 600px
 
    Spectrum of the bitstream as +/-1 at tt_1v80_27, in dB of a full-scale
-   sine in one bin, from spectrum.csv of the model run. Plotted by
-   ``python3 -m hensd.datasheet``.
+   sine in one bin, from spectrum.csv of the model run. The first four bins,
+   the window's lobe around DC, are left out of the plot as of the SNDR.
+   Plotted by ``python3 -m hensd.datasheet``.
 
 7 Test mode
 ===========
@@ -359,10 +360,15 @@ the test-mode row of section 3.2.
 8 Power
 =======
 
-The supply power with test low is listed at each corner in the following
-table, together with the voltage at the ibias pin and the least headroom of
+The supply power with test low and the test controller idle is listed at
+each corner in the following table, with the modulator's and the idle
+controller's parts, the voltage at the ibias pin and the least headroom of
 the bias family beyond the saturation voltage of its devices. The power row
-is bound at typical only.
+is bound at typical only. The idle controller is the flow's routed netlist
+in kit cells, run in a deck of its own (bench/controller_idle.spice) at the
+corner's supply with the modulator's clock, and its supply power is added
+to the modulator's (doc/failures.rst 1.23). Its part reads highest at
+ss_1v62_m20, and the cause of that has not been looked into.
 
 .. include:: datasheet_tables.rst
    :start-after: .. start of table power

@@ -23,7 +23,7 @@ from scipy.signal.windows import blackmanharris
 
 from .errors import MeasurementError
 from .linearity import IDEAL_SPAN
-from .model import BAND_HZ, CLOCK_HZ
+from .model import BAND_HZ, CLOCK_HZ, LOBE_BINS
 from .noise import BAND_HIGH, BAND_LOW, integrate_noise, worst_state
 from .noise_bench import STATE_NAME, STATES, device_parts, group_parts
 from .waveform import printed_values, read_wrdata
@@ -50,7 +50,7 @@ LABELS = {
     "noise":                "Input noise, 20 Hz to 10 kHz, .noise estimate",
     "noise_stretch":        "Input noise, 20 Hz to 10 kHz, .noise estimate",
     "fvf_phase_margin":     "FVF phase margin, worst of three M2 currents",
-    "power":                "Supply power, test low",
+    "power":                "Supply power, test low, controller idle",
     "sndr":                 "Peak SNDR in 10 kHz",
     "sndr_stretch":         "Peak SNDR in 10 kHz",
     "model_agreement":      "Model against transistors, density at three levels",
@@ -91,6 +91,8 @@ OPERATING = (
 
 POWER = (
     ("Supply power, test low",           "power", "supply_uw",     "uW", 2, "one"),
+    ("of which the modulator",           "power", "modulator_uw",  "uW", 2, "one"),
+    ("of which the idle controller",     "power", "controller_uw", "uW", 2, "one"),
     ("Voltage at the ibias pin",         "power", "ibias_v",       "V",  3, "one"),
     ("Bias headroom beyond Vdsat",       "power", "bias_margin_v", "V",  3, "one"),
 )
@@ -517,8 +519,11 @@ def one_corner_table(config, results):
             continue
         row = result.row
         label = f"{row.label}, worst of {row.samples}" if row.samples else row.label
+        # A bench with no analog corner runs once, whatever corner binds it.
+        unbound = bool(config.benches.get(row.bench, {}).get("no_corners"))
         for corner, value in result.values.items():
-            rows.append([label, corner, format_value(row, value), row.limit_text(), row.unit or "-",
+            rows.append([label, "none" if unbound else corner, format_value(row, value), row.limit_text(),
+                         row.unit or "-",
                          row.file, result.run, result.netlist, result.status()])
     return simple_table(["Characteristic", "Corner", "Value", "Limit", "Unit", "Limit from", "Run", "Netlist",
                          "Status"], rows)
@@ -1095,14 +1100,16 @@ def plot_spectrum(spectrum, corner, source, path):
     with rc_context(PLOT_RC):
         figure = new_figure(6.0, 3.6)
         axes = figure.subplots()
-        axes.semilogx(frequency[1:], dbfs[1:], color="C0", linewidth=0.5)
+        # The bins below LOBE_BINS hold the window's lobe around DC, which
+        # the SNDR leaves out as well.
+        axes.semilogx(frequency[LOBE_BINS:], dbfs[LOBE_BINS:], color="C0", linewidth=0.5)
         axes.axvline(BAND_HZ, color="C3", linestyle="--", label="band edge, 10 kHz")
-        axes.set_xlim(frequency[1], frequency[-1])
+        axes.set_xlim(frequency[LOBE_BINS], frequency[-1])
         axes.set_ylim(-160, 10)
         axes.set_xlabel("frequency (Hz)")
         axes.set_ylabel("dBFS per bin")
-        axes.set_title(f"{source} at {corner}, {level:g} dBFS sine, SNDR {sndr:.1f} dB, "
-                       f"{points} points, Blackman-Harris", fontsize=8)
+        axes.set_title(f"{source} at {corner}, {level:g} dBFS sine, SNDR {sndr:.1f} dB\n"
+                       f"{points} points, Blackman-Harris, from bin {LOBE_BINS}", fontsize=8)
         axes.legend(loc="lower right")
         save(figure, path)
 
@@ -1135,7 +1142,9 @@ def plot_testmode(waves, vdd, test_time, frame, window, corner, source, path):
     with rc_context(PLOT_RC):
         figure = new_figure(6.0, 3.4)
         axes = figure.subplots()
+        # a dotted line at each trace's low level, so that a level held high reads as high
         for offset, name in enumerate(traces):
+            axes.axhline(offset * spacing, color="0.6", linestyle=":", linewidth=0.6)
             axes.plot(edges[shown], offset * spacing + waves[f"v({name})"][shown] / vdd, color="C0")
         axes.set_yticks([offset * spacing + 0.5 for offset in range(len(traces))])
         axes.set_yticklabels(traces)
@@ -1148,7 +1157,7 @@ def plot_testmode(waves, vdd, test_time, frame, window, corner, source, path):
         axes.xaxis.set_major_locator(MaxNLocator(integer=True))
         axes.set_xlabel("rising clk edges since test rose")
         passed = f"pass after edge {frame.pass_edge}" if frame.pass_edge is not None else "pass low"
-        axes.set_title(f"testmode at {corner}, {source}: count {frame.count} on sout, "
+        axes.set_title(f"testmode at {corner}, {source}\ncount {frame.count} on sout, "
                        f"window {window[0]:g} to {window[1]:g}, {passed}", fontsize=8)
         axes.grid(axis="y", visible=False)
         axes.set_ylim(-0.2, len(traces) * spacing + 0.1)

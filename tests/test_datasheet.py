@@ -153,6 +153,20 @@ def test_pending_reason(tmp_path):
     assert datasheet.pending_reason(reasons, "sndr") is None
 
 
+def test_one_corner_table_marks_a_bench_without_corners():
+    flow = datasheet.Row(name="flow_hold", figure="flow.hold_slack_ns", minimum=0, corners=("tt_1v80_27",),
+                        file="limits.toml")
+    power = datasheet.Row(name="power", figure="power.supply_uw", maximum=12, corners=("tt_1v80_27",),
+                         file="limits.toml")
+    config = datasheet.Config({"flow_hold": flow, "power": power}, {name: {} for name in CORNERS},
+                              {"flow": {"no_corners": "routing has no analog corner"}, "power": {}})
+    table = datasheet.one_corner_table(config, [
+        datasheet.Result(flow, "single", "routed controller", {"tt_1v80_27": 0.11}),
+        datasheet.Result(power, "corners", "extracted core", {"tt_1v80_27": 7.99})])
+    first, second = (len(cells) + 2 for cells in table[0].split("  ")[:2])
+    corners = [line[first:first + second].strip() for line in table[3:-1]]
+    assert corners == ["none", "tt_1v80_27"]
+
 # ---- spectrum --------------------------------------------------------------
 
 @pytest.mark.parametrize("amplitude", [1.0, 0.5])

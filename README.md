@@ -95,24 +95,30 @@ clk, test and bit. Its ports are listed in the following table.
 The following table gives the figures at the three corners. They come from
 `make corners` on 2026-12-23 (`signoff sim` of every bench, without mismatch),
 with the FVF core extracted from its layout (capacitance only) and the other
-blocks as schematics with estimated wire loads. The five-level linearity comes
-from a `signoff sim` run of the linearity bench at tt_1v80_27 on the same day.
-Noise is a .noise estimate of the continuous-time path.
+blocks as schematics with estimated wire loads. The five-level linearity, the
+controller's benches and its flow come from `make single`, and the SNDR from
+`make model`, on the same day. Noise is a .noise estimate of the
+continuous-time path. doc/datasheet.rst carries the same figures with the
+run of each.
 
 | Figure                                          | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                 | Bench         |
 |-------------------------------------------------|---------------------|---------------------|---------------------|-----------------------|---------------|
 | Densities at vcm - 0.1 V, vcm, vcm + 0.1 V      | 0.238, 0.492, 0.742 | 0.184, 0.480, 0.781 | 0.289, 0.496, 0.711 |                       | dc3           |
 | Density error against 0.5 + (vin - vcm)/0.4 V   | 0.012               | 0.066               | 0.039               | 0.05 at tt, 0.1       | dc3           |
 | Three-level deviation, 256 clocks               | 0.0013              | 0.0013              | 0.0026              | 0.02                  | dc3           |
+| Model against transistors, largest density difference | 0.0039        | 0.0039              | 0.0039              | 0.01                  | dc3           |
 | Five-level deviation, 512 clocks                | 0.0016              | not run             | not run             | 0.01 at tt            | linearity     |
 | Deviation at vcm +/- 0.14 V, 256 clocks         | 0.0026              | 0.0013              | 0.0000              | 0.02                  | range         |
 | Least distance from 0 or 1 at vcm +/- 0.14 V    | 0.141               | 0.059               | 0.203               | at least 0.02         | range         |
 | Input noise, 20 Hz to 10 kHz, .noise estimate   | 68.7 uVrms          | 58.3 uVrms          | 79.4 uVrms          | 40 uVrms              | noise         |
+| Peak SNDR in 10 kHz, model                      | 55.4 dB at -0.5 dBFS | 55.2 dB at -2.5 dBFS | 53.7 dB at 0 dBFS | at least 50 dB        | model         |
 | FVF phase margin, worst of three M2 currents    | 77.5 deg            | 78.6 deg            | 75.6 deg            | 45 deg                | fvf_loop      |
 | FVF crossover over the three M2 currents        | 0.76 to 1.26 MHz    | 0.78 to 1.46 MHz    | 0.73 to 0.93 MHz    |                       | fvf_loop      |
-| Supply power, test low                          | 7.60 uW             | 6.84 uW             | 8.71 uW             | 12 uW at tt           | power         |
+| Supply power, test logic idle                   | 7.99 uW             | 7.80 uW             | 9.48 uW             | 12 uW at tt           | power         |
+| of which the idle controller                    | 0.39 uW             | 0.96 uW             | 0.76 uW             |                       | power         |
 | Bias-family headroom beyond Vdsat               | 0.18 V              | 0.13 V              | 0.20 V              |                       | power         |
-| Test-mode count of 256                          | 192                 | 178                 | 200                 | model +/- 6           | testmode      |
+| Test-mode count of 256, sent on sout            | 190                 | 176                 | 200                 |                       | testmode      |
+| Test-mode count against the model               | 1                   | 1                   | 0                   | 6 counts              | testmode      |
 | Clocks to recover from 1.5 times full scale     | 19                  | 16                  | 21                  | 64                    | overload      |
 | Mirror slope error, full scale, both DAC states | 0.10 %              | 0.19 %              | 0.63 %              | 1.5 %                 | mirror        |
 | Mirror bend, share of the full-scale current    | 0.016 %             | 0.012 %             | 0.14 %              | 1 %                   | mirror        |
@@ -123,11 +129,16 @@ Noise is a .noise estimate of the continuous-time path.
 | Comparator resolve time                         | 6.9 ns              | 26.7 ns             | 3.1 ns              | 100 ns                | comparator_tran |
 
 The limits of the specification are those of signoff/hensd.limits.toml. The
-others are rows of the project's own in signoff/hensd.toml.
+others are rows of the project's own in signoff/hensd.toml. The power of
+the idle controller comes from its routed netlist in a deck of its own, at
+the corner's supply and with the modulator's clock, and is added to the
+modulator's (doc/failures.rst 1.23). It reads highest at ss_1v62_m20, and
+the cause of that has not been looked into.
 
 Over 8 fixed-seed mismatch samples at tt_1v80_27 (`make mc` on 2026-12-23,
 extracted core) the density error of dc3 was at most 0.039 against the
-limit of 0.1, and the input offset had a sigma of 6.7 mV.
+limit of 0.1, the model stayed within 0.0039 of the transistors, and the
+input offset had a sigma of 6.7 mV.
 
 Each block's shortest bench was also run at the crossings of the corners
 (`make crossings` on 2026-12-23, doc/crossings.rst): slow and cold at 1.98 V,
@@ -136,10 +147,9 @@ swapped. Every row held except the same-sign DAC charge at ff_1v98_85 with low
 resistance and capacitance, 2.22 fC against 2 fC (doc/failures.rst 1.19).
 
 The noise row is not met, and doc/failures.rst (1.7 and 1.14) gives the four
-recorded attempts and the analysis of its floor. The model, the test
-controller and the datasheet are not built yet, so the sndr, model_agreement
-and test_count rows have no figure. signoff/pending lists every row and part
-that is open, and `make test` prints it.
+recorded attempts and the analysis of its floor. The stretch rows (56 dB of
+SNDR and 20 uVrms of noise at typical) are not met either. signoff/pending
+lists every row that is open, and `make test` prints it.
 
 ## 4 Model
 
@@ -165,12 +175,27 @@ transistor run's y and last bit. testmode counts with the model over the
 controller's own window in the same way, with the tap taken as the input
 that gives its integrator currents.
 
-MODEL_TABLE
+The model's figures at each corner are listed in the following table, from
+`make model` and `make corners` on 2026-12-23. The input noise of the model
+is the .noise estimate of the noise bench, averaged over both DAC states.
+
+| Figure                                        | tt_1v80_27 | ss_1v62_m20 | ff_1v98_85 |
+|-----------------------------------------------|-----------:|------------:|-----------:|
+| Peak SNDR in 10 kHz                           |    55.4 dB |     55.2 dB |    53.7 dB |
+| Amplitude of the peak, of 0.2 V               |  -0.5 dBFS |   -2.5 dBFS |     0 dBFS |
+| Input noise in the model, 20 Hz to 10 kHz     | 68.6 uVrms |  58.2 uVrms | 79.3 uVrms |
+| Largest density difference from dc3           |     0.0039 |      0.0039 |     0.0039 |
+| Test-mode count difference                    |          1 |           1 |          0 |
+
+The SNDR is held by the shaped quantization noise and its tones more than by
+the input noise. A planted fault (tests/faults/mct_length.patch) enters the
+DAC tail capacitor at L = 12.1 um instead of 2.1 um, and the peak SNDR at
+tt_1v80_27 then falls to 47.7 dB.
 
 ## 5 Test mode and logic
 
 While test is high, the input stage switches vin off and drives X from a
-divider tap, which puts the density near 0.7. The controller samples test
+divider tap, which puts the density between 0.69 and 0.78 over the corners. The controller samples test
 through two flops on the free-running clock, leaves idle on the third rising
 edge, waits 64 clocks for the tap and the loop to settle, and counts the
 ones of bit over the next 256 clocks (rising edges 68 to 323 after test
@@ -180,7 +205,23 @@ returns it to idle and clears pass, sout and the count. The clock gate of the
 sequencer is enabled by the synchronised test or by a busy state, so only
 the synchroniser is clocked while idle.
 
-LOGIC_TABLE
+The logic's figures are listed in the following table, from `make single`
+on 2026-12-23. The flow is the stock OpenROAD flow on sky130hd
+(flow/run.sh), with the slow and fast Liberty corners and a 5 % derate.
+
+| Figure                                   | Value            | Limit |
+|------------------------------------------|------------------|-------|
+| Failed checks of the Icarus bench        | 0                | 0     |
+| Unknown outputs after reset              | 0                | 0     |
+| Worst setup slack, slow and fast         | 9.26 ns, 9.81 ns | 0     |
+| Worst hold slack, slow and fast          | 0.47 ns, 0.11 ns | 0     |
+| Routing, antenna and electrical violations | 0              | 0     |
+| Cells, not counting taps                 | 255              |       |
+
+The worst setup path is the 10 ns input delay set on test into the first
+synchroniser flop. In the whole-modulator testmode run the controller runs in
+Icarus through ngspice's d_cosim, its count on sout equals the ones of bit
+over its window exactly, and pass follows the window (150 to 240).
 
 ## 6 Noise budget
 
