@@ -368,7 +368,11 @@ is bound at typical only. The idle controller is the flow's routed netlist
 in kit cells, run in a deck of its own (bench/controller_idle.spice) at the
 corner's supply with the modulator's clock, and its supply power is added
 to the modulator's (doc/failures.rst 1.23). Its part reads highest at
-ss_1v62_m20, and the cause of that has not been looked into.
+ss_1v62_m20: there the kit's model of the pfet_01v8_hvt of W = 0.42 um and
+L = 0.5 um, two of which sit in each sky130_fd_sc_hd__dlygate4sd3_1, leaks
+37.7 nA while off, and the flow's 11 hold buffers of that cell draw about
+0.67 uW of the 0.96 uW (doc/failures.rst 1.24). The same device leaks
+2.5e-17 A at tt_1v80_27.
 
 .. include:: datasheet_tables.rst
    :start-after: .. start of table power

@@ -306,3 +306,28 @@ controller alone drew 3.75 uW. The tree is now built from clkbuf_2 cells
 (bench/controller_idle.spice) with the same corner, supply level, clock and
 bit waveforms, whose supply power the bench adds to the modulator's. The two
 ways gave 7.968 uW and 7.993 uW at tt_1v80_27.
+
+1.24 A leaky kit bin in the hold buffers at ss_1v62_m20
+-------------------------------------------------------
+
+The idle controller drew 0.96 uW at ss_1v62_m20 against 0.39 uW at
+tt_1v80_27, although the supply is lower and the temperature colder. Between
+clock edges its supply current at ss_1v62_m20 stayed near 0.4 uA. An
+operating point of bench/controller_idle.spice at ss_1v62_m20 with the
+clock held low put 37.7 nA into each of the 11 sky130_fd_sc_hd__dlygate4sd3_1
+hold buffers that the flow inserts, through whichever of its two
+pfet_01v8_hvt devices of W = 0.42 um and L = 0.5 um is off. A scan of every
+transistor geometry of the modulator and the controller, off with the full
+supply across it, gave 4e-19 A to 4e-15 A for the other pfet_01v8_hvt
+geometries at ss_1v62_m20 and 2.5e-17 A for this one at tt_1v80_27, but
+3.8e-8 A for this one at ss_1v62_m20. Run alone with ngspice's BSIM4
+parameter check on, the device's bin at ss_1v62_m20 stops the run with
+Dsub = -0.14 and Pclm = -0.19, both negative; the bench runs print no such
+check. The 11 buffers thus give about 0.67 uW of the 0.96 uW, and the rest,
+0.29 uW, is near the 0.32 uW that the tt_1v80_27 figure scales to at
+1.62 V. The modulator's own two dlygate4sd3_1 clock delays (xckdly1 and
+xckdly2 in spice/hensd.spice) hold the same bin, and add about 0.1 uW at
+ss_1v62_m20 in the same way. The power figures are left as the kit's models
+give them: the power row is bound at tt_1v80_27, where the bin leaks
+nothing, and the supply power at ss_1v62_m20 stays under the limit with
+this current in it.

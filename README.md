@@ -132,8 +132,10 @@ The limits of the specification are those of signoff/hensd.limits.toml. The
 others are rows of the project's own in signoff/hensd.toml. The power of
 the idle controller comes from its routed netlist in a deck of its own, at
 the corner's supply and with the modulator's clock, and is added to the
-modulator's (doc/failures.rst 1.23). It reads highest at ss_1v62_m20, and
-the cause of that has not been looked into.
+modulator's (doc/failures.rst 1.23). It reads highest at ss_1v62_m20,
+where the kit's model of the pfet_01v8_hvt of W = 0.42 um and L = 0.5 um in
+the flow's 11 hold buffers leaks 37.7 nA each while off, about 0.67 uW in
+all, against 2.5e-17 A at tt_1v80_27 (doc/failures.rst 1.24).
 
 Over 8 fixed-seed mismatch samples at tt_1v80_27 (`make mc` on 2026-12-23,
 extracted core) the density error of dc3 was at most 0.039 against the
