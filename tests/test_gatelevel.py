@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -20,10 +19,29 @@ NODES = {"clk": "clk", "clknet_0_clk": "clknet_0_clk", "test": "test",
          "bit_in": "bit_in", "pass": "pass"}
 
 
-def small_case(cases, netlist="small.v"):
-    folder = cases / "gatelevel"
-    subcircuits = gatelevel.read_subcircuits((folder / "cells.spice").read_text())
-    return (folder / netlist).read_text(), subcircuits
+# Each garbled netlist is small.v with one change: (text, replacement).
+GARBLED = {
+    "cell":       (" sky130_fd_sc_hd__inv_1 _201_ ", " sky130_fd_sc_hd__inv_4 _201_ "),
+    "positional": ("_201_ (.A(bit_in),\n    .Y(pass));", "_201_ (bit_in,\n    pass);"),
+    "no_end":     ("endmodule", ""),
+    "pin":        ("_200_ (.A(", "_200_ (.C(test),\n    .A("),
+    "port":       ("    win_lo);", "    win_lo,\n    scan_in);\n input scan_in;"),
+}
+
+
+def small_netlist(cases, garble=None):
+    text = (cases / "gatelevel" / "small.v").read_text()
+    if garble is None:
+        return text
+    old, new = GARBLED[garble]
+    if text.count(old) != 1:
+        raise AssertionError(f"small.v holds {old!r} {text.count(old)} times, 1 expected")
+    return text.replace(old, new)
+
+
+def small_case(cases, garble=None):
+    subcircuits = gatelevel.read_subcircuits((cases / "gatelevel" / "cells.spice").read_text())
+    return small_netlist(cases, garble), subcircuits
 
 
 def test_known_answer(cases):
@@ -71,18 +89,18 @@ def test_kit_port_order(cases):
 
 def test_cell_missing_from_kit_netlist_fails(cases):
     with pytest.raises(MeasurementError, match="sky130_fd_sc_hd__inv_4 of instance _201_"):
-        gatelevel.convert(*small_case(cases, "bad_cell.v"))
+        gatelevel.convert(*small_case(cases, "cell"))
 
 
-@pytest.mark.parametrize("netlist, message", [
-    ("bad_positional.v", "only named pins"),
-    ("bad_no_end.v",     "no endmodule"),
-    ("bad_pin.v",        "pin C of instance _200_"),
-    ("bad_port.v",       "scan_in are not in the subcircuit"),
+@pytest.mark.parametrize("garble, message", [
+    ("positional", "only named pins"),
+    ("no_end",     "no endmodule"),
+    ("pin",        "pin C of instance _200_"),
+    ("port",       "scan_in are not in the subcircuit"),
 ])
-def test_garbled_netlist_fails(cases, netlist, message):
+def test_garbled_netlist_fails(cases, garble, message):
     with pytest.raises(MeasurementError, match=message):
-        gatelevel.convert(*small_case(cases, netlist))
+        gatelevel.convert(*small_case(cases, garble))
 
 
 def test_missing_netlist_fails(tmp_path, cases):
@@ -98,8 +116,9 @@ def test_command_writes_file(tmp_path, cases, capsys):
                            str(cases / "gatelevel" / "cells.spice"), "-o", str(output)]) == 0
     assert output.read_text().startswith("* test_controller, converted by")
     assert "sky130_fd_sc_hd__dfrtp_1" in capsys.readouterr().out.split()
-    assert gatelevel.main([str(cases / "gatelevel" / "bad_cell.v"),
-                           str(cases / "gatelevel" / "cells.spice"), "-o", str(output)]) == 1
+    bad_cell = tmp_path / "bad_cell.v"
+    bad_cell.write_text(small_netlist(cases, "cell"))
+    assert gatelevel.main([str(bad_cell), str(cases / "gatelevel" / "cells.spice"), "-o", str(output)]) == 1
 
 
 # ---- power bench -----------------------------------------------------------
@@ -124,7 +143,7 @@ def test_power_bench_with_unlisted_cell_fails(tmp_path, cases, monkeypatch, caps
     power_environment(monkeypatch, tmp_path, cases / "gatelevel" / "cells.spice")
     netlist = tmp_path / gatelevel.FLOW_NETLIST
     netlist.parent.mkdir(parents=True)
-    shutil.copy(cases / "gatelevel" / "bad_cell.v", netlist)
+    netlist.write_text(small_netlist(cases, "cell"))
     (tmp_path / "run").mkdir()
 
     assert transient.main(["power"]) == 1
