@@ -92,7 +92,7 @@ crossings: netlists $(LAYOUT)
 # ---- test controller -------------------------------------------------------
 
 FLOW_DIR     := build/flow
-FLOW_NETLIST := $(FLOW_DIR)/results/sky130hd/test_controller/base/6_final.v
+FLOW_NETLIST := $(FLOW_DIR)/results/sky130hd/test_controller/base/6_final.cdl
 FLOW_SOURCES := rtl/test_controller.sv $(wildcard flow/*)
 
 selftest: selftest-sim selftest-flow

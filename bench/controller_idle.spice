@@ -4,8 +4,9 @@ hensd test controller idle, supply current
 * ----------------------------------------------------------------------------
 
 * models.spice in the run folder includes the PDK corner, the kit cells and
-* test_controller.spice, which python3 -m hensd.transient power converts from
-* the flow's routed netlist. The controller runs here beside, not inside, the
+* test_controller.spice, the flow's CDL netlist of the routed controller,
+* which python3 -m hensd.transient power checks against the port order
+* below and the kit cells. The controller runs here beside, not inside, the
 * modulator deck, because its 2,660 kit transistors stretch a 130-clock
 * whole-modulator run from 1 minute to 50. The power bench adds the two
 * supply currents, both at the corner's vdd.
@@ -40,11 +41,12 @@ vreset  resetsrc 0      pwl(0 0 {ramp + 1u} 0 {ramp + 1u + edge} {vdd})
 rreset  resetsrc rst_n  1k
 rtest   test    0       1k
 
-* window pins tied, 0 to 511
-xctrl   vdd 0 clk rst_n test bit
-+       0 0 0 0 0 0 0 0 0
+* ports in the flow's order: bit_in clk pass rst_n sout test, win_hi[0:8],
+* win_lo[0:8], VSS VDD; the window is tied to 0 to 511
+xctrl   bit clk pass rst_n sout test
 +       vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+       sout pass                                         test_controller
++       0 0 0 0 0 0 0 0 0
++       0 vdd                                             test_controller
 cbit    bit     0       10f
 csout   sout    0       10f
 cpass   pass    0       10f

@@ -365,8 +365,9 @@ each corner in the following table, with the modulator's and the idle
 controller's parts, the voltage at the ibias pin and the least headroom of
 the bias family beyond the saturation voltage of its devices. The power row
 is bound at typical only. The idle controller is the flow's routed netlist
-in kit cells, run in a deck of its own (bench/controller_idle.spice) at the
-corner's supply with the modulator's clock, and its supply power is added
+in kit cells (its CDL from write_cdl), run in a deck of its own
+(bench/controller_idle.spice) at the corner's supply with the modulator's
+clock, and its supply power is added
 to the modulator's (doc/failures.rst 1.23). Its part reads highest at
 ss_1v62_m20: there the kit's model of the pfet_01v8_hvt of W = 0.42 um and
 L = 0.5 um, two of which sit in each sky130_fd_sc_hd__dlygate4sd3_1, leaks

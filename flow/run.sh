@@ -21,9 +21,11 @@ for folder in logs objects reports results; do
     rm -rf "$work/$folder/sky130hd/test_controller"
 done
 
+# finish, then the flow's own SPICE (CDL) netlist of the routed design, which
+# the power bench simulates
 mkdir -p "$work"
 make -C "$FLOW_HOME" --no-print-directory \
     DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" \
     NUM_CORES="${NUM_CORES:-2}" \
-    finish
+    finish "$work/results/sky130hd/test_controller/base/6_final.cdl"

@@ -140,19 +140,25 @@ def simulate(params, workdir, header, netlist, root, hold=None, hold_start=None,
     text = set_params((root / DECK).read_text(), params)
     (workdir / DECK.name).write_text(text)
 
-    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=workdir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (workdir / "modulator.log").write_text(log)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode}, see {workdir}/modulator.log")
-    failure = reported_failure(log)
-    if failure:
-        raise MeasurementError(f"ngspice reported: {failure}")
+    stdout = run_ngspice(workdir, DECK.name, "modulator.log")
     waves = read_wrdata(workdir / "bits.txt", names=names)
     if hold:
         waves["hold"] = read_wrdata(workdir / "hold.txt", names=("i(vyprobe)", "i(vinprobe)"),
                                     repeats=True)
-    return waves, result.stdout
+    return waves, stdout
+
+
+def run_ngspice(folder, deck, log_name):
+    """ngspice on a deck in its folder; its log is kept, and any error voids the run."""
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (Path(folder) / log_name).write_text(log)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode}, see {folder}/{log_name}")
+    failure = reported_failure(log)
+    if failure:
+        raise MeasurementError(f"ngspice reported: {failure}")
+    return result.stdout
 
 
 def hold_start_time(plan):
@@ -277,10 +283,10 @@ def input_range():
 
 
 def prepare_controller(netlist, workdir, root):
-    """The routed controller as a subcircuit of kit cells, in its own run folder."""
+    """The flow's subcircuit of the routed controller, checked, in its own run folder."""
     folder = Path(workdir) / "controller"
     folder.mkdir(parents=True, exist_ok=True)
-    gatelevel.convert_file(root / gatelevel.FLOW_NETLIST, [netlist], folder / "test_controller.spice")
+    gatelevel.copy_checked(root / gatelevel.FLOW_NETLIST, [netlist], folder / "test_controller.spice")
     return folder
 
 
@@ -289,15 +295,7 @@ def idle_controller(header, netlist, folder, root, vdd):
     (folder / "models.spice").write_text(
         f".include {header}\n.include {netlist}\n.include test_controller.spice\n")
     (folder / IDLE_DECK.name).write_text((root / IDLE_DECK).read_text())
-    result = subprocess.run(["ngspice", "-b", IDLE_DECK.name], cwd=folder, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (folder / "controller.log").write_text(log)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode}, see {folder}/controller.log")
-    failure = reported_failure(log)
-    if failure:
-        raise MeasurementError(f"ngspice reported: {failure}")
+    log = run_ngspice(folder, IDLE_DECK.name, "controller.log")
     figures = {name: values[-1] for name, values in printed_values(log).items()}
     for name in ("controller_uw", "idle_sout_v", "idle_pass_v"):
         if name not in figures:

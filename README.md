@@ -114,8 +114,8 @@ run of each.
 | Peak SNDR in 10 kHz, model                      | 55.4 dB at -0.5 dBFS | 55.2 dB at -2.5 dBFS | 53.7 dB at 0 dBFS | at least 50 dB        | model         |
 | FVF phase margin, worst of three M2 currents    | 77.5 deg            | 78.6 deg            | 75.6 deg            | 45 deg                | fvf_loop      |
 | FVF crossover over the three M2 currents        | 0.76 to 1.26 MHz    | 0.78 to 1.46 MHz    | 0.73 to 0.93 MHz    |                       | fvf_loop      |
-| Supply power, test logic idle                   | 7.99 uW             | 7.80 uW             | 9.48 uW             | 12 uW at tt           | power         |
-| of which the idle controller                    | 0.39 uW             | 0.96 uW             | 0.76 uW             |                       | power         |
+| Supply power, test logic idle                   | 7.99 uW             | 7.80 uW             | 9.46 uW             | 12 uW at tt           | power         |
+| of which the idle controller                    | 0.39 uW             | 0.96 uW             | 0.75 uW             |                       | power         |
 | Bias-family headroom beyond Vdsat               | 0.18 V              | 0.13 V              | 0.20 V              |                       | power         |
 | Test-mode count of 256, sent on sout            | 190                 | 176                 | 200                 |                       | testmode      |
 | Test-mode count against the model               | 1                   | 1                   | 0                   | 6 counts              | testmode      |
@@ -130,10 +130,10 @@ run of each.
 
 The limits of the specification are those of signoff/hensd.limits.toml. The
 others are rows of the project's own in signoff/hensd.toml. The power of
-the idle controller comes from its routed netlist in a deck of its own, at
-the corner's supply and with the modulator's clock, and is added to the
-modulator's (doc/failures.rst 1.23). It reads highest at ss_1v62_m20,
-where the kit's model of the pfet_01v8_hvt of W = 0.42 um and L = 0.5 um in
+the idle controller comes from its routed netlist (the flow's CDL) in a
+deck of its own, at the corner's supply and with the modulator's clock, and
+is added to the modulator's (doc/failures.rst 1.23). It reads highest at
+ss_1v62_m20, where the kit's model of the pfet_01v8_hvt of W = 0.42 um and L = 0.5 um in
 the flow's 11 hold buffers leaks 37.7 nA each while off, about 0.67 uW in
 all, against 2.5e-17 A at tt_1v80_27 (doc/failures.rst 1.24).
 
