@@ -405,3 +405,35 @@ The first window of dc3 with order high then read 0.211 against 0.238 at
 tt_1v80_27. The second-order runs now discard 160 clocks. A change of order
 during a run settles in far less, because the first-order loop keeps y1 in
 place while stage 2 starts (mode_change).
+
+1.32 Second-order SNDR at ff_1v98_85
+------------------------------------
+
+The model's peak SNDR in the second-order mode was 56.9 dB at -6 dBFS at
+ff_1v98_85 against the project's 60 dB, with 79.3 uVrms of input noise
+(.noise estimate). The input noise alone allows 59.0 dB at -6 dBFS, 62.0 dB
+at -3 dBFS and 65.0 dB at 0 dBFS (a sine of that amplitude against 79.3 uVrms
+in band), so the row needs a peak above -5 dBFS. Above -6 dBFS the model's
+SNDR fell, and the in-band error was a second harmonic that grew from
+-59 dBc at -6 dBFS to -56 dBc at -1 dBFS, with or without the input noise.
+
+The third attempt went after the transfer's current range, which compresses
+y1 near full scale. The model was run at ff_1v98_85 on the block runs of
+``make model`` with the transfer replaced by its slope at vref over an
+unlimited range, the best that any transfer could do. The peak rose only to
+57.2 dB at -6 dBFS, and the transfer's gain scaled by 0.7 and 1.5, DAC2 by
+0.5 and 1.5 and stage 2's lag by 0.5 moved it by less than 0.5 dB. The
+transfer's range is therefore not what holds the row.
+
+The second harmonic comes from stage 1. The mirror bench reads a slope of
+the current into y per input current that differs by 0.68 % between the two
+DAC states at ff_1v98_85 (0.63 % and 0.14 % from a third), because M2 runs
+at its largest current with little drain margin while the DAC feeds X
+(R18). The effective input gain then depends on the density, which is a
+square law in the input. With both states' slopes made equal in the model
+and every other figure kept, the peak became 61.9 dB at -2.5 dBFS. Two
+circuit trials on the schematic aimed at that slope made it worse at
+ff_1v98_85 (mirror bench, DAC into X): MC3 at W = 4 um to 16 um in place of
+8 um (0.81 % to 3.4 % against 0.63 %), and X raised by MA, MC and MAR at
+W = 3 um and 2 um in place of 4 um (2.4 % and 1.2 %). The row stays open,
+with the state-dependent mirror slope at ff_1v98_85 as its cause.
