@@ -135,7 +135,13 @@ if controller
   save v(sout) v(pass)
   set waves = ( $waves v(sout) v(pass) )
 end
+* A longer step moves the bitstream. At 8 ns the timing bench kept its bits
+* and dc3_order2 lost two ones at vcm + 0.1 V, and at 7 ns or 10 ns the timing
+* bench decided its clock 14 the other way.
 tran 2n $&stop 0 5n
+
+* simulator statistics, for the time a clock
+rusage trantime tranpoints accept rejected traniter
 
 * supply power over the first counted window
 meas tran supply_current avg i(vsupply) from=$&power_from to=$&power_to
