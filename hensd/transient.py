@@ -302,17 +302,32 @@ def level_bench(deltas, plan, hold=None, order=1, flips=(0, 0)):
     return waves, bits, densities
 
 
+def mismatch_sample():
+    """Whether signoff runs this bench as a seeded mismatch sample."""
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if seed and not seed.isdigit():
+        raise MeasurementError(f"SIGNOFF_SEED is {seed!r}, not a sample number")
+    return bool(seed)
+
+
 def dc3(order=1):
     deltas = [-0.1, 0.0, 0.1]
-    hold = HoldPlan()
+
+    # The model is compared at the corners only, so a mismatch sample runs
+    # without the hold phase, which is a quarter of the run.
+    sample = mismatch_sample()
+    hold = None if sample else HoldPlan()
 
     # The hold phase reads stage 1 with the comparator on y, so a
     # second-order run drops order one clock before it begins.
     plan = order_plan(DC3_PLAN, order)
-    flips = (0, 0) if order == 1 else (clocks_needed(*plan) + 1, 0)
+    flips = (0, 0) if order == 1 or sample else (clocks_needed(*plan) + 1, 0)
     waves, bits, densities = level_bench(deltas, plan, hold, order, flips)
     for label, density in zip(("low", "mid", "high"), densities):
         report(f"density_{label}", density)
+    if sample:
+        print("mismatch sample: no hold phase, so no model comparison")
+        return
 
     # model against transistors, each window from the transistor state
     header, netlist, workdir, vdd = environment()

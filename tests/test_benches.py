@@ -121,6 +121,24 @@ def test_missing_environment_fails(monkeypatch):
         transient.environment()
 
 
+@pytest.mark.parametrize("seed, sample", [("", False), ("10001", True), ("3", True)])
+def test_mismatch_sample_from_seed(seed, sample, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert transient.mismatch_sample() is sample
+
+
+def test_mismatch_sample_without_seed(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert transient.mismatch_sample() is False
+
+
+@pytest.mark.parametrize("seed", ["x1", "-4", "1.5"])
+def test_garbled_seed_fails(seed, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    with pytest.raises(MeasurementError, match="SIGNOFF_SEED"):
+        transient.mismatch_sample()
+
+
 @pytest.mark.parametrize("bench", sorted(transient.BENCHES))
 def test_every_bench_stops_cleanly_outside_signoff(bench, monkeypatch, capsys):
     # each bench must reach its environment check, not fail on its own wiring
