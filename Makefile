@@ -15,7 +15,7 @@ FLOW_DIR     := build/flow
 FLOW_NETLIST := $(FLOW_DIR)/results/sky130hd/test_controller/base/6_final.cdl
 FLOW_SOURCES := rtl/test_controller.sv $(wildcard flow/*)
 
-.PHONY: all netlists core typ corners mc model single crossings spectrum selftest selftest-sim selftest-flow \
+.PHONY: all netlists core typ corners mc model single crossings spectrum ripple selftest selftest-sim selftest-flow \
         datasheet test pytest signoff pending clean
 
 all: netlists
@@ -52,7 +52,7 @@ core: netlists $(LAYOUT)
 typ: netlists $(LAYOUT)
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 0
 
-BENCHES := dc3 range overload timing noise fvf_loop mirror power testmode comparator_tran iref_dac_tran input_stage_dc \
+BENCHES := dc3 range overload timing noise fvf_loop mirror supply power testmode comparator_tran iref_dac_tran input_stage_dc \
            dc3_order2 overload_order2 mode_change transfer mirror_order2 fvf_loop_order2
 comma   := ,
 empty   :=
@@ -105,6 +105,12 @@ SPECTRUM_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CO
 spectrum: netlists $(LAYOUT)
 	signoff sim bench/spectrum.toml $(ORDER:%=spectrum_order%) \
 	  --corner $(subst $(space),$(comma),$(strip $(SPECTRUM_CORNER))) --samples 0 -j 2 --out build/spectrum
+
+# A 10 mV tone on vdd through the whole modulator at tt_1v80_27, in band and
+# 5.6 kHz under the clock frequency, outside CI.
+ripple: netlists $(LAYOUT)
+	signoff sim bench/ripple.toml ripple_band ripple_clock --corner tt_1v80_27 --samples 0 -j 2 \
+	  --out build/ripple
 
 # ---- test controller -------------------------------------------------------
 

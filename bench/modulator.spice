@@ -40,6 +40,8 @@ hensd whole modulator at stepped DC inputs
 .param order_flip2    = 0
 .param sine_amplitude = 0
 .param sine_hz        = 1k
+.param ripple_v       = 0
+.param ripple_hz      = 1k
 
 .param period      = 390.625n
 .param edge        = 2n
@@ -72,7 +74,9 @@ hensd whole modulator at stepped DC inputs
 * ----------------------------------------------------------------------------
 * supply, bias, clock, test
 * ----------------------------------------------------------------------------
-vsupply vdd     0       pwl(0 0 {ramp} {vdd})
+vsupply vdd_dc  0       pwl(0 0 {ramp} {vdd})
+* a tone on the supply from the first counted clock, for the ripple runs
+vripple vdd     vdd_dc  sin(0 {ripple_v} {ripple_hz} {power_from})
 ibias   ibias   0       pwl(0 0 {ramp} 0.5u)
 
 vclock  clksrc  0       pulse(0 {vdd} {clock_start} {edge} {edge} {period / 2 - edge} {period})

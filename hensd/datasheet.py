@@ -73,6 +73,8 @@ LABELS = {
     "dac_glitch":           "DAC charge beyond the ideal step, entering X",
     "dac_same_sign":        "Same-sign charge per DAC transition",
     "input_flatness":       "Input resistance change, 0.2 V to 0.7 V",
+    "supply_rejection_band": "Supply rejection at y, 100 Hz to 10 kHz, both DAC states",
+    "supply_rejection_1mhz": "Supply rejection at y, 1 MHz, both DAC states",
 
     # second-order mode
     "function_order2":        "Density error at vcm and vcm +/- 0.1 V, second order",

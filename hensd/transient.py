@@ -20,6 +20,7 @@ from .errors import MeasurementError
 from .hold import HoldPlan, hold_decisions, hold_deck, hold_figures
 from .linearity import IDEAL_SPAN, density_error, fit_line
 from . import model
+from .ripple import tone_figures
 from .model import LoopState, describe, equivalent_input, window_count
 from .waveform import printed_values, read_wrdata
 
@@ -62,6 +63,13 @@ ORDER2_DISCARD = 160
 SPECTRUM_PLAN  = WindowPlan(discard_first=64, discard_later=0, counted=4096, levels=1)
 SPECTRUM_BIN   = 9
 SPECTRUM_DBFS  = -6
+
+# Ripple runs: 10 mV on vdd in bin 9, and 5.6 kHz under the clock frequency,
+# which the comparator's sampling folds onto the same bin. The input sits a
+# quarter of full scale above vcm, where the first-order loop's idle tones
+# lie far above the band.
+RIPPLE_V     = 0.01
+RIPPLE_LEVEL = FULL_SCALE / 4
 
 
 # ---- deck ------------------------------------------------------------------
@@ -546,10 +554,41 @@ def spectrum_order2():
     spectrum_run(2)
 
 
+def ripple_run(tone_hz):
+    """A tone on vdd, read in the bitstream's spectrum and referred to the input."""
+    header, netlist, workdir, vdd = environment()
+    plan = SPECTRUM_PLAN
+    params = plan_params([RIPPLE_LEVEL], plan, vdd)
+    params.update(ripple_v=RIPPLE_V, ripple_hz=tone_hz)
+    waves, _ = simulate(params, workdir, header, netlist, Path.cwd().resolve())
+    bits = sample_bits(waves["time"], waves["v(clk)"], waves["v(bit)"], vdd, edge="rising")
+    counted = bits[plan.discard_first:plan.discard_first + plan.counted]
+    if counted.size != plan.counted:
+        raise MeasurementError(f"{counted.size} counted bits, the plan needs {plan.counted}")
+
+    figures = tone_figures(counted, SPECTRUM_BIN, FULL_SCALE)
+    print(f"{1e3 * RIPPLE_V:.0f} mV on vdd at {tone_hz:.1f} Hz, input vcm + {RIPPLE_LEVEL:.3f} V, "
+          f"{plan.counted} clocks")
+    report("ripple_hz", tone_hz)
+    for name, value in figures.items():
+        report(name, value)
+    report("rejection_db", 20 * np.log10(RIPPLE_V / FULL_SCALE) - figures["tone_dbfs"])
+    report("density", float(counted.mean()))
+
+
+def ripple_band():
+    ripple_run(SPECTRUM_BIN / (SPECTRUM_PLAN.counted * PERIOD))
+
+
+def ripple_clock():
+    ripple_run(CLOCK_HZ - SPECTRUM_BIN / (SPECTRUM_PLAN.counted * PERIOD))
+
+
 BENCHES = {"dc3": dc3, "linearity": linearity, "range": input_range, "power": power,
            "testmode": testmode, "overload": overload, "dc3_order2": dc3_order2,
            "overload_order2": overload_order2, "mode_change": mode_change,
-           "spectrum_order1": spectrum_order1, "spectrum_order2": spectrum_order2}
+           "spectrum_order1": spectrum_order1, "spectrum_order2": spectrum_order2,
+           "ripple_band": ripple_band, "ripple_clock": ripple_clock}
 
 
 def main(argv=None):
