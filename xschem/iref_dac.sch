@@ -169,10 +169,10 @@ C {devices/lab_pin.sym} -180 -10 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -180 -40 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {W=1.2 L=2.1 gate capacitor, inverted in both states. With CFF the FVF loses less charge through R at a transition, and the rest is returned as the tail falls while the DAC enters X, 4.7 fC to 4.9 fC at that edge. A MIM capacitor here would follow the cap corner, which runs low where R does} -150 -30 0 0 0.25 0.25 {}
 T {feedforward} 1200 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -200 0 0 {name=CFF model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -200 0 0 {name=CFF model=cap_mim_m3_1 W=5.25 L=5.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -230 0 1 {name=l53 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 1200 -170 0 1 {name=l54 sig_type=std_logic lab=plate}
-T {98 fF from the return plate to the FVF's node A. It lifts A toward the level that M2 needs as the DAC enters X, so the FVF loses less charge through R at that edge. The plate swings from vss to vq, so about 100 fC at tt_1v80_27 as with 55 fF on bit_b. Larger plates load A and slow the FVF. Top plate on A} 1250 -210 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1200 -170 0 1 {name=l54 sig_type=std_logic lab=bit_b}
+T {55 fF from bit_b to the FVF's node A. It lifts A toward the level that M2 needs as the DAC enters X, so the FVF loses less charge through R at that edge. Top plate on A, bottom plate on the driven bit_b} 1250 -210 0 0 0.25 0.25 {}
 T {dump diode and keep-alive} 560 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 180 0 0 {name=MD
 L=1
@@ -266,120 +266,3 @@ C {devices/lab_pin.sym} 1180 540 0 0 {name=l50 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l51 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 1220 540 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {four units in series, about 40 nA, so the dump falls 0.1 V to 0.13 V instead of 0.3 V while the DAC feeds X} 1350 170 0 0 0.25 0.25 {}
-T {return level} 1800 100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 180 0 0 {name=MQ1
-L=20
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 150 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 180 0 0 {name=l62 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 1820 210 0 1 {name=l63 sig_type=std_logic lab=qr1}
-C {devices/lab_pin.sym} 1820 180 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=MQ2
-L=20
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 270 0 1 {name=l65 sig_type=std_logic lab=qr1}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l66 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 1820 330 0 1 {name=l67 sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 1820 300 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {two units in series, about 0.12 uA, the level's only static current} 1950 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 420 0 0 {name=MR1
-L=2
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 390 0 1 {name=l69 sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 1780 420 0 0 {name=l70 sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 1820 450 0 1 {name=l71 sig_type=std_logic lab=vm}
-C {devices/lab_pin.sym} 1820 420 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 540 0 0 {name=MR2
-L=2
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 510 0 1 {name=l73 sig_type=std_logic lab=vm}
-C {devices/lab_pin.sym} 1780 540 0 0 {name=l74 sig_type=std_logic lab=vm}
-C {devices/lab_pin.sym} 1820 570 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 540 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {W=1 L=2 diodes, one lvt over one standard, so vq sits 1.0 V to 1.25 V above vss and leaves the units 0.35 V at ss_1v62_m20} 1950 470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 360 0 0 {name=CQ model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2600 330 0 1 {name=l77 sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 2600 390 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {1.8 pF, so one edge draws vq down by about 5 % and the plate still moves with the steering switches. The diodes restore it within a few clocks} 2650 350 0 0 0.25 0.25 {}
-T {plate driver} 1800 680 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 760 0 0 {name=MP
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 730 0 1 {name=l79 sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 1780 760 0 0 {name=l80 sig_type=std_logic lab=bit}
-C {devices/lab_pin.sym} 1820 790 0 1 {name=l81 sig_type=std_logic lab=plate}
-C {devices/lab_pin.sym} 1820 760 0 1 {name=l82 sig_type=std_logic lab=vq}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 880 0 0 {name=MN
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 850 0 1 {name=l83 sig_type=std_logic lab=plate}
-C {devices/lab_pin.sym} 1780 880 0 0 {name=l84 sig_type=std_logic lab=bit}
-C {devices/lab_pin.sym} 1820 910 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 880 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {inverter on vq driven by bit, so the plate is at vq while the DAC feeds X. Its well on vq keeps vdd off the plate. W=0.42 L=0.5 settles the plate within a nanosecond of bit} 1950 800 0 0 0.25 0.25 {}
