@@ -15,7 +15,9 @@ evcm    vbase   0       vcm 0 1
 edelta  vsrc    vbase   delta 0 1
 rsrc    vsrc    vin     2k
 csrc    vin     0       2p
-xbias   vdd 0 ibias vpc vgg vcm vref                  bias_gen
+xbias   vdd 0 ibias vpc vgg vnb vcm vref              bias_gen
+* sensor decoupling, the least capacitance that vcm is stable with
+csensor vcm     0       4.7p
 xinput  vdd 0 vin test x                              input_stage
 xfvf    vdd fvfss x a_drive a_gate vgg ibias y        fvf_integrator
 xdac    vdd 0 ibias vpc bit bit_b x a_gate            iref_dac

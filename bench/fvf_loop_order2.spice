@@ -16,8 +16,10 @@ evref   vbase   0       vref 0 1
 edelta  vsrc    vbase   delta 0 1
 rsrc    vsrc    y1      10k
 csrc    y1      0       2p
-xbias   vdd 0 ibias vpc vgg vcm vref                  bias_gen
-xbias2  vdd 0 vcm order order_b vpb2 vgg2 vnb2        stage2_bias
+xbias   vdd 0 ibias vpc vgg vnb vcm vref              bias_gen
+* sensor decoupling, the least capacitance that vcm is stable with
+csensor vcm     0       4.7p
+xbias2  vdd 0 vnb order order_b vpb2 vgg2 vnb2        stage2_bias
 xtrans  vdd 0 vnb2 y1 vref x2                         transfer
 xfvf2   vdd fvfss x2 a_drive a_gate vgg2 vpb2 y2      fvf_integrator
 xdac2   vdd 0 vpb2 vnb2 order vdd 0 y2                dac2

@@ -22,7 +22,8 @@ ibias   ibias   vss     pwl(0 0 5u 0.5u)
 * summing node
 * ------------------------------------------------------------------------------
 
-xbias   vdd vss ibias vpc vgg vcm vref                bias_gen
+xbias   vdd vss ibias vpc vgg vnb vcm vref            bias_gen
+csensor vcm     vss     4.7p
 xinput  vdd vss vin test x                            input_stage
 xfvf    vdd vss x a a vgg ibias y                     fvf_integrator
 xdac    vdd vss ibias vpc bit bit_b x_dac a iref_dac
@@ -79,7 +80,8 @@ xflop   clock data vss vss vdd vdd bit bit_b sky130_fd_sc_hd__dfxbp_1
 * ------------------------------------------------------------------------------
 
 ibias_s  ibias_s vss    pwl(0 0 5u 0.5u)
-xbias_s  vdd vss ibias_s vpc_s vgg_s vcm_s vref_s     bias_gen
+xbias_s  vdd vss ibias_s vpc_s vgg_s vnb_s vcm_s vref_s bias_gen
+csensor_s vcm_s vss    4.7p
 vxstep   xstep   vss    pwl(0 0.25 30u 0.25 30.01u 0.4 55u 0.4 55.01u 0.55)
 
 * the static copies have no FVF, so their feedforward pins go to vss

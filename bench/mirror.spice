@@ -21,7 +21,9 @@ rsource vsrc    vin     2k
 * ----------------------------------------------------------------------------
 * front end and core, y held at vref
 * ----------------------------------------------------------------------------
-xbias   vdd 0 ibias vpc vgg vcm vref                  bias_gen
+xbias   vdd 0 ibias vpc vgg vnb vcm vref              bias_gen
+* sensor decoupling, the least capacitance that vcm is stable with
+csensor vcm     0       4.7p
 xinput  vdd 0 vin test xin                            input_stage
 vinput  xin     x       0
 xfvf    vdd 0 x a a vgg ibias y                       fvf_integrator

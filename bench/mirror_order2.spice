@@ -18,8 +18,10 @@ ebitb   bit_b   0       vdd bit 1
 * ----------------------------------------------------------------------------
 * stage 2 fed by an ideal transfer current, y2 held at vref
 * ----------------------------------------------------------------------------
-xbias   vdd 0 ibias vpc vgg vcm vref                  bias_gen
-xbias2  vdd 0 vcm order order_b vpb2 vgg2 vnb2        stage2_bias
+xbias   vdd 0 ibias vpc vgg vnb vcm vref              bias_gen
+* sensor decoupling, the least capacitance that vcm is stable with
+csensor vcm     0       4.7p
+xbias2  vdd 0 vnb order order_b vpb2 vgg2 vnb2        stage2_bias
 iinput  0       xin     dc 0
 vinput  xin     x2      0
 xfvf2   vdd 0 x2 a2 a2 vgg2 vpb2 y2                   fvf_integrator

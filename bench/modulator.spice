@@ -117,6 +117,8 @@ bhold   yheld   0       i = v(gate) * (v(yheld) - v(yset)) / 1k
 * modulator
 * ----------------------------------------------------------------------------
 xdut    vdd 0 vin vcm ibias clk test order bit            hensd
+* sensor decoupling, the least capacitance that vcm is stable with
+csensor vcm     0       4.7p
 cload   bit     0       10f
 
 .control

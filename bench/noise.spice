@@ -22,7 +22,9 @@ vdelta  vin     vbase   dc 0 ac 0
 * ----------------------------------------------------------------------------
 * analog front end
 * ----------------------------------------------------------------------------
-xbias   vdd 0 ibias vpc vgg vcm vref                  bias_gen
+xbias   vdd 0 ibias vpc vgg vnb vcm vref              bias_gen
+* sensor decoupling, the least capacitance that vcm is stable with
+csensor vcm     0       4.7p
 xinput  vdd 0 vin test x                              input_stage
 xfvf    vdd 0 x a a vgg ibias y                       fvf_integrator
 xdac    vdd 0 ibias vpc bit bit_b x a                 iref_dac

@@ -42,6 +42,8 @@ rsource vsrc    vin     2k
 csource vin     0       2p
 
 xdut    vdd 0 vin vcm ibias clk test order bit            hensd
+* sensor decoupling, the least capacitance that vcm is stable with
+csensor vcm     0       4.7p
 cload   bit     0       10f
 
 * ----------------------------------------------------------------------------

@@ -23,8 +23,8 @@ csource y1      0       2p
 * ----------------------------------------------------------------------------
 * transfer and stage 2 with y2 held at vref, one copy for each DAC2 state
 * ----------------------------------------------------------------------------
-.subckt order2_fixture vdd2 vcm vref y1 order order_b bit bit_b
-xbias2  vdd2 0 vcm order order_b vpb2 vgg2 vnb2       stage2_bias
+.subckt order2_fixture vdd2 vnb vref y1 order order_b bit bit_b
+xbias2  vdd2 0 vnb order order_b vpb2 vgg2 vnb2       stage2_bias
 xtrans  vdd2 0 vnb2 y1 vref xt                        transfer
 vprobe  xt      x2      0
 xfvf2   vdd2 0 x2 a2 a2 vgg2 vpb2 y2                  fvf_integrator
@@ -37,9 +37,11 @@ eyset   yset    0       vref 0 1
 lservo  y2      yset    1g
 .ends order2_fixture
 
-xbias   vdd 0 ibias vpc vgg vcm vref                  bias_gen
-xlow    vdd2 vcm vref y1 order order_b 0 vdd          order2_fixture
-xhigh   vdd3 vcm vref y1 order order_b vdd 0          order2_fixture
+xbias   vdd 0 ibias vpc vgg vnb vcm vref              bias_gen
+* sensor decoupling, the least capacitance that vcm is stable with
+csensor vcm     0       4.7p
+xlow    vdd2 vnb vref y1 order order_b 0 vdd          order2_fixture
+xhigh   vdd3 vnb vref y1 order order_b vdd 0          order2_fixture
 vdd3    vdd3    0       {vdd}
 
 .control

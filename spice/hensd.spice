@@ -5,14 +5,14 @@
 .subckt hensd vdd vss vin vcm ibias clk test order bit
 
 * bias and front end
-xbias   vdd vss ibias vpc vgg vcm vref                bias_gen
+xbias   vdd vss ibias vpc vgg vnb vcm vref            bias_gen
 xinput  vdd vss vin test x                            input_stage
 xfvf    vdd vss x a a vgg ibias y                     fvf_integrator
 xdac    vdd vss ibias vpc bit_q bit_qb x a            iref_dac
 
 * second stage, powered only while order is high
 xorder  order   vss vss vdd vdd order_b               sky130_fd_sc_hd__inv_1
-xbias2  vdd vss vcm order order_b vpb2 vgg2 vnb2      stage2_bias
+xbias2  vdd vss vnb order order_b vpb2 vgg2 vnb2      stage2_bias
 xtrans  vdd vss vnb2 y vref x2                        transfer
 xfvf2   vdd vss x2 a2 a2 vgg2 vpb2 y2                 fvf_integrator
 xdac2   vdd vss vpb2 vnb2 order bit_q bit_qb y2       dac2
@@ -50,6 +50,7 @@ xout    bit_q   vss vss vdd vdd bit                   sky130_fd_sc_hd__buf_1
 * core's own wiring at x, a and y comes from its extracted layout.
 cw_x      x        vss  25f
 cw_vgg    vgg      vss  15f
+cw_vnb    vnb      vss  20f
 cw_vref   vref     vss  20f
 cw_vpb    ibias    vss  30f
 cw_vpc    vpc      vss  20f

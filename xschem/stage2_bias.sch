@@ -10,7 +10,7 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=vcm}
+C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=vnb}
 C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=order}
 C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=order_b}
 C {devices/opin.sym} -400 -400 0 0 {name=p6 lab=vpb2}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l13 lab=vpb2}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l14 lab=vnb2}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l16 lab=vss}
-T {half of MA on vcm, sets the 0.125 uA of the vpb2 diode} 60 135 0 0 0.2 0.2 {}
+T {half of MA on vnb, sets the 0.125 uA of the vpb2 diode} 60 135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MB2 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l17 lab=vgg2}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l18 lab=vgg2}
@@ -54,11 +54,11 @@ C {devices/lab_pin.sym} 1220 130 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l24 lab=vss}
 T {holds vgg2 low while order is low} 1260 135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MNS L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l25 lab=vcm}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l25 lab=vnb}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l26 lab=order}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l27 lab=vnb2}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l28 lab=vss}
-T {passes vcm to vnb2 in the second-order mode; vcm is low, so NMOS alone} 60 435 0 0 0.2 0.2 {}
+T {passes vnb to vnb2 in the second-order mode; vnb is low, so NMOS alone} 60 435 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l29 lab=vnb2}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l30 lab=order_b}
