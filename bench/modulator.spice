@@ -40,6 +40,8 @@ hensd whole modulator at stepped DC inputs
 .param order_flip2    = 0
 .param sine_amplitude = 0
 .param sine_hz        = 1k
+.param load_current   = 0
+.param load_counted   = 256
 
 .param period      = 390.625n
 .param edge        = 2n
@@ -119,6 +121,22 @@ bhold   yheld   0       i = v(gate) * (v(yheld) - v(yset)) / 1k
 xdut    vdd 0 vin vcm ibias clk test order bit            hensd
 * sensor decoupling, the least capacitance that vcm is stable with
 csensor vcm     0       4.7p
+
+* vcm load, off unless load_current is set. Each level's counted clocks
+* hold three windows of load_counted clocks, unloaded, sourcing and sinking,
+* with discard_later clocks after each load step.
+.param load_first  = {clock_start + discard_first * period - period / 4}
+.param load_level  = {step_clocks * period}
+.param load_on     = {load_counted * period}
+.param load_swap   = {(2 * load_counted + discard_later) * period}
+.param load_off    = {(3 * load_counted + 2 * discard_later) * period}
+.param load_edge   = 1u
+.param load_end    = {load_first + levels * load_level}
+bloadset loadset 0      v = (time > {load_first} && time < {load_end}) ?
++ (max(0, min(1, (time - {load_first} - {load_level} * floor((time - {load_first}) / {load_level}) - {load_on}) / {load_edge}))
++ - 2 * max(0, min(1, (time - {load_first} - {load_level} * floor((time - {load_first}) / {load_level}) - {load_swap}) / {load_edge}))
++ + max(0, min(1, (time - {load_first} - {load_level} * floor((time - {load_first}) / {load_level}) - {load_off}) / {load_edge}))) : 0
+bload   vcm     0       i = {load_current} * v(loadset)
 cload   bit     0       10f
 
 .control

@@ -20,6 +20,7 @@ from .errors import MeasurementError
 from .hold import HoldPlan, hold_decisions, hold_deck, hold_figures
 from .linearity import IDEAL_SPAN, density_error, fit_line
 from . import model
+from .vcm_load import balanced_density, load_shift
 from .model import LoopState, describe, equivalent_input, window_count
 from .waveform import printed_values, read_wrdata
 
@@ -62,6 +63,15 @@ ORDER2_DISCARD = 160
 SPECTRUM_PLAN  = WindowPlan(discard_first=64, discard_later=0, counted=4096, levels=1)
 SPECTRUM_BIN   = 9
 SPECTRUM_DBFS  = -6
+
+# vcm load: each level holds an unloaded, a sourcing and a sinking window of
+# 256 clocks, each after 32 clocks of settling, in one run.
+VCM_LOAD_WINDOW  = 256
+VCM_LOAD_WINDOWS = ("unloaded", "sourcing", "sinking")
+VCM_LOAD_PLAN    = WindowPlan(discard_first=64, discard_later=32,
+                              counted=3 * VCM_LOAD_WINDOW + 2 * 32, levels=3)
+VCM_LOAD_LEVELS  = [-0.1, 0.0, 0.1]
+VCM_LOAD_AMPS    = 75e-9
 
 
 # ---- deck ------------------------------------------------------------------
@@ -546,10 +556,51 @@ def spectrum_order2():
     spectrum_run(2)
 
 
+def vcm_load():
+    header, netlist, workdir, vdd = environment()
+    plan = VCM_LOAD_PLAN
+    params = plan_params(VCM_LOAD_LEVELS, plan, vdd)
+    params.update(load_current=VCM_LOAD_AMPS, load_counted=VCM_LOAD_WINDOW)
+    waves, _ = simulate(params, workdir, header, netlist, Path.cwd().resolve())
+    time, clock = waves["time"], waves["v(clk)"]
+    bits = sample_bits(time, clock, waves["v(bit)"], vdd, edge="rising")
+    edges = clock_edges(time, clock, vdd, edge="rising")
+    level = waves["v(xdut.y)"] - waves["v(xdut.vref)"]
+
+    # densities from the charge balance, so the integrator state at the
+    # window ends does not decide the row
+    balanced = np.zeros((plan.levels, len(VCM_LOAD_WINDOWS)))
+    counted = np.zeros_like(balanced)
+    vcm = np.zeros_like(balanced)
+    for row in range(plan.levels):
+        for column, label in enumerate(VCM_LOAD_WINDOWS):
+            first = (plan.discard_first + row * (plan.counted + plan.discard_later)
+                     + column * (VCM_LOAD_WINDOW + plan.discard_later))
+            stop = first + VCM_LOAD_WINDOW
+            if stop + 1 > min(bits.size, edges.size):
+                raise MeasurementError(f"the run ends before clock {stop}")
+            y = np.interp(edges[first:stop + 1], time, level)
+            balanced[row, column] = balanced_density(y, bits[first:stop + 1])
+            counted[row, column] = bits[first + 1:stop + 1].mean()
+            inside = (time >= edges[first]) & (time <= edges[stop])
+            vcm[row, column] = waves["v(vcm)"][inside].mean()
+            print(f"{VCM_LOAD_LEVELS[row]:+.3f} V {label:8s}: density {balanced[row, column]:.4f} "
+                  f"(count {counted[row, column]:.4f}), vcm {1e3 * vcm[row, column]:.2f} mV")
+
+    shift = load_shift(*balanced.T, *vcm.T)
+    count_shift = load_shift(*counted.T, *vcm.T)
+    report("load_na", 1e9 * VCM_LOAD_AMPS)
+    report("vcm_source_mv", shift.source_mv)
+    report("vcm_sink_mv", shift.sink_mv)
+    report("count_shift", count_shift.density)
+    report("vcm_load_shift", shift.density)
+
+
 BENCHES = {"dc3": dc3, "linearity": linearity, "range": input_range, "power": power,
            "testmode": testmode, "overload": overload, "dc3_order2": dc3_order2,
            "overload_order2": overload_order2, "mode_change": mode_change,
-           "spectrum_order1": spectrum_order1, "spectrum_order2": spectrum_order2}
+           "spectrum_order1": spectrum_order1, "spectrum_order2": spectrum_order2,
+           "vcm_load": vcm_load}
 
 
 def main(argv=None):
