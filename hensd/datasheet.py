@@ -75,6 +75,8 @@ LABELS = {
     "input_flatness":       "Input resistance change, 0.2 V to 0.7 V",
     "supply_rejection_band": "Supply rejection at y, 100 Hz to 10 kHz, both DAC states",
     "supply_rejection_1mhz": "Supply rejection at y, 1 MHz, both DAC states",
+    "vcm_load":             "Density change with 75 nA drawn from or into vcm",
+    "vcm_stability":        "vcm output impedance peaking, 4.7 pF to 22 pF",
 
     # second-order mode
     "function_order2":        "Density error at vcm and vcm +/- 0.1 V, second order",
