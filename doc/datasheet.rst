@@ -44,8 +44,9 @@ With IREF equal to half the DAC current (0.5 uA), the density of ones is
 
 at nominal values. Full scale is vcm +/- 0.2 V at typical. The resistor
 corners shrink it to about vcm +/- 0.164 V, so the guaranteed input range is
-vcm +/- 0.14 V. The vcm output is a replica of the level of X and is meant
-for biasing the sensor. When test is high, the input is switched from vin
+vcm +/- 0.14 V. The vcm output is a replica FVF of the summing node, with
+its own bias current and no part in any bias line, and is meant for biasing
+the sensor. When test is high, the input is switched from vin
 to an internal mid-rail tap, which is powered only in test mode.
 
 The block diagram is shown below.
@@ -106,7 +107,7 @@ schematics, and the levels above them are SPICE.
 ==============  ==================================================================================
 Block           Contents
 ==============  ==================================================================================
-bias_gen        ibias diode and the vpb line, vgg and vcm replica stack, vpc and vref legs
+bias_gen        ibias diode and the vpb line, vgg stack and vnb line, vpc and vref legs, vcm replica FVF
 input_stage     transmission gates for vin and the tap, switched tap divider, 400 kOhm R
 fvf_integrator  M1, IB, M2 (3 units), M3 with its cascode MC3, M7, 2 pF MIM capacitor
 iref_dac        four 0.25 uA pfet_01v8_lvt units, cascode, steering switches, tail capacitor, dump
@@ -130,7 +131,7 @@ Pin     Direction       Function
 vdd     supply          1.62 V to 1.98 V
 vss     supply          ground
 vin     analog input    sensor voltage, guaranteed range vcm +/- 0.14 V
-vcm     analog output   replica of the level of X, for biasing the sensor
+vcm     analog output   replica of the level of X, for biasing the sensor, 75 nA and 4.7 pF to 22 pF
 ibias   bias            0.5 uA drawn out of the pin
 clk     digital input   2.56 MHz modulator clock
 test    digital input   high selects the mid-rail tap as input
@@ -240,7 +241,48 @@ the transfer and stage 2 alone.
    :start-after: .. start of table operating_order2
    :end-before: .. end of table operating_order2
 
-3.5 Mismatch
+3.5 Supply rejection and the sensor bias
+----------------------------------------
+
+The supply bench reads the supply rejection of the continuous-time path as
+the ratio of the vin to y and vdd to y transfers, with y held at vref, vin
+frozen at the level that gives M2 its mean current, and the bit held low or
+high. The vcm_load bench runs the whole modulator at vcm - 0.1 V, vcm and
+vcm + 0.1 V with vcm unloaded, sourcing 75 nA and sinking 75 nA, and reads
+each window's density from the integrator's charge balance over 256 clocks.
+The vcm_buffer bench reads the peaking of the vcm output impedance against
+that of its load capacitance alone. The figures of these runs
+(``signoff sim`` on 2026-12-23, FVF core extracted, the other blocks
+schematics) are listed in the following table.
+
+===============================================  ============  ============  ============  ==========
+Figure                                           tt_1v80_27    ss_1v62_m20   ff_1v98_85    Limit
+===============================================  ============  ============  ============  ==========
+Supply rejection, 100 Hz to 10 kHz, bit low      52.2 dB       44.7 dB       51.5 dB       40 dB
+Supply rejection, 100 Hz to 10 kHz, bit high     52.8 dB       46.6 dB       53.4 dB       40 dB
+Supply rejection at 1 MHz, bit low               16.2 dB       19.2 dB       13.3 dB       30 dB
+Supply rejection at 1 MHz, bit high              38.5 dB       43.3 dB       36.4 dB       30 dB
+Change of vcm per volt of vdd, 100 Hz            0.91 mV/V     5.34 mV/V     0.54 mV/V
+Largest density change, vcm loaded by 75 nA      VCMTT         VCMSS         VCMFF         0.01
+vcm shift, sourcing and sinking 75 nA            VSHTT         VSHSS         VSHFF
+vcm output peaking, 4.7 pF to 22 pF              1.16          1.21          1.14          1.3
+===============================================  ============  ============  ============  ==========
+
+The supply rejection at 1 MHz misses its row with the bit low, because the
+DAC return capacitor hangs from bit_b, which the flop holds at vdd. The row
+stands in signoff/pending (section 10). vcm may source or sink 75 nA and
+must see between 4.7 pF and 22 pF. Its replica sources at most its 0.125 uA
+of bias, so from the supply ramp 22 pF takes up to about 90 us to reach its
+level.
+
+A 10 mV tone on vdd through the whole modulator at tt_1v80_27 (``make
+ripple``, 4096 clocks at vcm + 0.05 V, first order) was read in the
+bitstream's spectrum. It was run before the vcm replica was added. The tone
+in band (5625 Hz) read -79.3 dBFS, 15.3 uVrms at the input, and its second
+harmonic -75.3 dBFS. The tone 5.6 kHz under the clock frequency read
+-134.8 dBFS, 0.026 uVrms at the input.
+
+3.6 Mismatch
 ------------
 
 The mismatch run repeats dc3 at tt_1v80_27 over fixed-seed samples of

@@ -14,7 +14,8 @@ and the plan alone, and was fixed as listed. A later reading of the plan
 added R12. The first transistor-level cut was then reviewed from its
 netlists, benches and waveforms, which added R13 to R22 and reopened R10 and
 R11. The built specification and the plan of the second-order mode were
-reviewed last, which added R23 to R32. The table gives each failing case, its severity, the fix, the run that
+reviewed next, which added R23 to R32. The built second-order mode and a
+plan for a complementary FVF were reviewed last, which added R33 to R41. The table gives each failing case, its severity, the fix, the run that
 covers it and its status. Runs are ``signoff sim`` or ``signoff run`` of
 signoff/hensd.toml, on the schematic netlists for R1 to R12 and with the
 extracted core from R13 on.
@@ -279,8 +280,9 @@ extracted core from R13 on.
      - The model carries the charge by run length at each corner; R24 cut the
        charge to 0.4 fC to 1.1 fC.
      - model, every corner (row sndr_order2)
-     - open at ff_1v98_85, where the input noise and the transfer's range
-       hold the model to 56.9 dB against 60 dB
+     - open at ff_1v98_85 (56.9 dB against 60 dB), where the input noise
+       allows 59.0 dB at the peak and a mirror slope that differs between
+       the DAC states holds higher amplitudes down (doc/failures.rst 1.32)
    * - R31
      - Stage 2 with DAC2 into X2 would have taken 12.2 uW to 13.9 uW at
        typical.
@@ -295,3 +297,80 @@ extracted core from R13 on.
      - mirror_order2, every corner: X2 margin 67 mV to 154 mV (row
        x2_margin)
      - closed
+   * - R33
+     - The DAC return capacitor hangs from bit_b at vdd while the bit is
+       low and passes supply ripple into node A: 13 dB to 19 dB of supply
+       rejection at 1 MHz.
+     - major
+     - A plate driven from a level referred to vss was tried; its level
+       sagged with the transition density (doc/failures.rst 1.33) and it
+       was taken back. A supply bench with rows of 40 dB in band and 30 dB
+       at 1 MHz now runs at every corner.
+     - supply, every corner (rows supply_rejection_band and
+       supply_rejection_1mhz); make ripple
+     - open: 16.2, 19.2 and 13.3 dB at 1 MHz at tt, ss and ff, in
+       signoff/pending
+   * - R34
+     - make mc, make single and make crossings were last run on an earlier
+       design, and the datasheet named tables that its tables file lacked.
+     - minor
+     - Rerun the records on the design as built and regenerate the tables.
+     - make datasheet
+     - open: the records were not rerun on this design
+   * - R35
+     - vcm is both the sensor bias and the gate line of every NMOS copy of
+       the bias, so 50 nA drawn by the sensor moves every copy by about
+       20 %.
+     - major
+     - A replica FVF of its own drives vcm, and the NMOS bias line has a
+       port of its own (vnb). The datasheet allows 75 nA either way and
+       4.7 pF to 22 pF.
+     - vcm_load and vcm_buffer, every corner (rows vcm_load and
+       vcm_stability)
+     - closed
+   * - R36
+     - A complementary FVF puts X a VSG under vdd, so the sensor's bias
+       follows the supply one for one.
+     - blocker
+     - Not built; the NMOS FVF stays.
+     - none needed
+     - closed, plan not built
+   * - R37
+     - The long PMOS unit of a complementary FVF leaves IB no room at
+       ss_1v62_m20 and slows the FVF to 0.24 MHz to 0.30 MHz.
+     - major
+     - Not built.
+     - none needed
+     - closed, plan not built
+   * - R38
+     - In a complementary FVF node A follows vdd, so a quiet return plate
+       would still see the whole ripple.
+     - major
+     - Not built; for the NMOS FVF the plate's level is referred to vss
+       (R33).
+     - supply, every corner
+     - closed, plan not built
+   * - R39
+     - With the PMOS unit that fits, the thermal parts alone give about
+       47 uVrms at ff_1v98_85.
+     - major
+     - Not built; the noise row stays out of reach with its four records.
+     - noise, every corner
+     - closed, plan not built
+   * - R40
+     - A lower vref would put y1 under the transfer's input window in the
+       second-order mode.
+     - major
+     - Not built; vref is unchanged.
+     - transfer, every corner
+     - closed, plan not built
+   * - R41
+     - CI took 3925 s against an aim of 30 minutes, because a
+       whole-modulator run costs 0.53 s of ngspice a clock.
+     - major
+     - The cause is the device count of the idle stage 2 in every Newton
+       iteration (doc/failures.rst 1.37). Mismatch samples of dc3 skip the
+       hold phase and the rows run longest first. No step or option that
+       kept the bitstream was faster.
+     - the CI wall time that .ci/run prints
+     - open: over 30 minutes

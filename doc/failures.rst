@@ -437,3 +437,77 @@ ff_1v98_85 (mirror bench, DAC into X): MC3 at W = 4 um to 16 um in place of
 8 um (0.81 % to 3.4 % against 0.63 %), and X raised by MA, MC and MAR at
 W = 3 um and 2 um in place of 4 um (2.4 % and 1.2 %). The row stays open,
 with the state-dependent mirror slope at ff_1v98_85 as its cause.
+
+1.33 Return plate on a soft level referred to vss
+-------------------------------------------------
+
+The DAC return capacitor hangs from bit_b, which the flop holds at vdd while
+the bit is low, so supply ripple reaches node A as current, and the supply
+rejection with the bit low reads 16.2, 19.2 and 13.3 dB at 1 MHz at tt, ss
+and ff (supply bench). The plate was moved to an inverter on bit supplied
+from a level vq of two diodes (an lvt over a standard nfet_01v8, W 1 L 2)
+fed by two vpb units in series (0.12 uA) and decoupled by 1.8 pF, with the
+capacitor raised to 98 fF for the same returned charge. The rejection at
+1 MHz rose to 37.4, 39.0 and 35.6 dB and the same-sign charge stayed at
+0.63 fC to 1.36 fC over the corners and both passive crossings. At
+mid-scale, however, the plate draws about C vq fclk / 2, nearly the whole
+0.12 uA, and vq sagged from 1.12 V to 0.94 V at tt_1v80_27 with the
+transition density and took about 25 us to recover after a change of it.
+The returned charge then depends on the recent density, and the dc3 run
+failed to read the resistance at y in its hold phase. The plate was put
+back on bit_b, and the 1 MHz row stands in signoff/pending. A level stiff
+enough to hold the returned charge within a fraction of a femtocoulomb
+needs far more than the 0.15 uA that the second-order power row leaves, so
+the next attempt is a regulated level or a draw of the same charge in every
+clock. An earlier trial with vq at 0.45 V and 216 fF loaded node A and
+slowed the FVF, which moved the same-sign charge at ff_1v98_85 from
++0.42 fC to -1.1 fC.
+
+1.34 vcm replica below X
+------------------------
+
+The sensor output vcm now comes from a replica FVF of its own, because the
+old vcm node is the gate line of every NMOS copy of the bias and a 10 MOhm
+sensor network moved it by 14 mV. A replica M1 of one W = 1 um, L = 1 um
+device sat 10 mV to 21 mV under X, from the narrow-width threshold shift
+against M1's W = 8 um. Four W = 4 um, L = 1 um devices in series keep M1's
+current density and sit 0.6 mV to 2.5 mV under X.
+
+1.35 vcm replica sourcing
+-------------------------
+
+With a short sink (nfet_01v8, W = 0.42 um, L = 4 um) node AV of the replica
+sat only 0.12 V above vcm, and sourcing 75 nA pushed the M1 stack toward
+triode, a drop of 3.6 mV at tt_1v80_27. A sink of L = 20 um in two
+L = 10 um halves (a single L = 20 um device of W = 0.42 um fails a model
+parameter check at ss_1v62_m20) puts AV about 0.25 V above vcm, and the drop
+is now 0.47 mV.
+
+1.36 vcm replica stability
+--------------------------
+
+The plain replica had two low poles, node AV and the sensor capacitance,
+and rang with a peaking of 4.3 at 10 pF. A series RC of about 3 MOhm and a
+0.5 pF gate capacitor from AV to vss damps it to a peaking of 1.14 to 1.21
+from 4.7 pF to 22 pF over the corners (vcm_buffer). A 7.6 pF capacitor held
+the peaking near 1 up to 470 pF, but its slow settling after the supply
+ramp broke the same-sign DAC charge row at 188 fC, because that bench's
+first run starts before vcm settles. The datasheet therefore allows 4.7 pF
+to 22 pF on vcm. Start-up is slew limited by the 0.125 uA of the replica,
+and a small lvt device from vdd on vgg (MVS) helps it charge the sensor
+capacitance from the supply ramp.
+
+1.37 Whole-modulator run time
+-----------------------------
+
+A run of 122 periods at tt_1v80_27 took 56.4 s of transient time with 22104
+accepted time points, and 29.0 s with 21892 points when the idle stage 2
+was removed from a scratch copy. The time points hardly differ, so the
+second-order cells cost time by their number of devices in every Newton
+iteration, not by harder steps. The held stage 2 nodes, the return
+capacitor, the saved vectors and the wave files each changed the points by
+under 1.5 %. A step limit of 8 ns and the bypass option saved 10 % and 25 %
+but moved the second-order density at vcm + 0.1 V by two counts, and
+bypass changed the timing bench's bitstream from clock 20, so both were
+left out. The mismatch samples of dc3 now skip the hold phase, which only
+the corner runs' model comparison reads, and the rows run longest first.

@@ -37,8 +37,10 @@ and while it is 0 the 1 uA DAC feeds X.
 ```
 
 The ones density is d = 1/2 + (vin - vcm)/(2 R IREF), about
-0.5 + (vin - vcm)/0.4 V at typical. The output vcm is a replica of the level
-of X, for biasing the sensor. Over the resistor corners the full scale shrinks
+0.5 + (vin - vcm)/0.4 V at typical. The output vcm, for biasing the sensor,
+comes from a replica FVF of its own (a copy of M1 at its current density over
+a sink, on a half unit of bias), so a sensor load moves no bias line. It may
+source or sink 75 nA and must see 4.7 pF to 22 pF. Over the resistor corners the full scale shrinks
 to vcm +/- 0.164 V at ss_1v62_m20, so the guaranteed input range is
 vcm +/- 0.14 V.
 
@@ -83,7 +85,7 @@ in Magic. The blocks are listed in the following table.
 
 | Block          | Kind                | Contents |
 |----------------|---------------------|----------|
-| bias_gen       | xschem leaf         | ibias diode (vpb line), vgg and vcm stack, vpc stack, vref leg |
+| bias_gen       | xschem leaf         | ibias diode (vpb line), vgg stack and vnb line, vpc stack, vref leg, vcm replica FVF |
 | input_stage    | xschem leaf         | vin and tap transmission gates, switched tap divider, 400 kOhm input resistor |
 | fvf_integrator | xschem leaf, drawn  | M1, IB, M2 (3 units), M3 with its cascode MC3, M7, 2 pF MIM capacitor |
 | iref_dac       | xschem leaf         | four 0.25 uA pfet_01v8_lvt units, cascode, steering switches, tail capacitor, 55 fF return to node A, dump diode with keep-alive |
@@ -102,7 +104,7 @@ The top-level ports are listed in the following table.
 | vdd    | supply        | 1.62 V to 1.98 V |
 | vss    | supply        | ground |
 | vin    | analog input  | sensor voltage, vcm +/- 0.14 V guaranteed |
-| vcm    | analog output | replica of the level of X |
+| vcm    | analog output | replica of the level of X, 75 nA either way, 4.7 pF to 22 pF |
 | ibias  | bias input    | 0.5 uA drawn out of the pin |
 | clk    | digital input | 2.56 MHz modulator clock |
 | test   | digital input | selects the mid-rail tap as input |
@@ -126,31 +128,32 @@ clk, test and bit. Its ports are listed in the following table.
 ## 3 Results
 
 The following table gives the figures at the three corners in the
-first-order mode. They come from `make corners` on 2026-12-23 (`signoff sim`
-of every bench, without mismatch), with the FVF core extracted from its
-layout (capacitance only) and the other blocks as schematics with estimated
-wire loads, except power, which comes from a rerun of the power bench on the
-same netlists after the flow had written the controller's netlist. The SNDR
-comes from `make model` on the same day. Noise is a .noise estimate of the
-continuous-time path. The five-level linearity (0.0016 against 0.01 at
-tt_1v80_27) was last run with `make single` before the DAC return of
-doc/failures.rst 1.27 and was not rerun, and the mismatch and crossing runs
-below are of the same earlier design. doc/datasheet.rst carries the figures
-with the run of each.
+first-order mode, with the FVF core extracted from its layout (capacitance
+only) and the other blocks as schematics with estimated wire loads. Noise is
+a .noise estimate of the continuous-time path. The rows of dc3, power at
+tt_1v80_27 and the model's SNDR come from `signoff sim` of those benches on
+2026-12-23 on the design as built, with the vcm replica of section 1 (dc3 at
+tt_1v80_27 from the same netlists before the supply bench was added, which
+changes no circuit). The other rows come from `make corners` on the same
+day, before the vcm replica, which changed bias_gen only and moved none of
+the block benches that were rerun at tt_1v80_27 and ff_1v98_85 (fvf_loop,
+mirror, noise, iref_dac_tran, transfer, mirror_order2, fvf_loop_order2,
+comparator_tran). doc/datasheet.rst carries the figures with the run of each,
+and its generated tables are still those of the earlier design.
 
 | Figure                                          | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                 | Bench         |
 |-------------------------------------------------|---------------------|---------------------|---------------------|-----------------------|---------------|
-| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V      | 0.246, 0.492, 0.742 | 0.176, 0.484, 0.785 | 0.293, 0.496, 0.707 |                       | dc3           |
-| Density error against 0.5 + (vin - vcm)/0.4 V   | 0.008               | 0.074               | 0.043               | 0.05 at tt, 0.1       | dc3           |
-| Three-level deviation, 256 clocks               | 0.0013              | 0.0026              | 0.0026              | 0.02                  | dc3           |
-| Model against transistors, largest density difference | 0.0039        | 0                   | 0.0039              | 0.01                  | dc3           |
+| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V      | 0.250, 0.496, 0.742 | 0.188, 0.492, 0.797 | 0.301, 0.504, 0.711 |                       | dc3           |
+| Density error against 0.5 + (vin - vcm)/0.4 V   | 0.008               | 0.063               | 0.051               | 0.05 at tt, 0.1       | dc3           |
+| Three-level deviation, 256 clocks               | 0.0000              | 0.0000              | 0.0013              | 0.02                  | dc3           |
+| Model against transistors, largest density difference | 0.0039        | 0.0039              | 0.0039              | 0.01                  | dc3           |
 | Deviation at vcm +/- 0.14 V, 256 clocks         | 0.0013              | 0.0013              | 0.0000              | 0.02                  | range         |
 | Least distance from 0 or 1 at vcm +/- 0.14 V    | 0.141               | 0.059               | 0.207               | at least 0.02         | range         |
 | Input noise, 20 Hz to 10 kHz, .noise estimate   | 68.7 uVrms          | 58.3 uVrms          | 79.4 uVrms          | 40 uVrms              | noise         |
-| Peak SNDR in 10 kHz, model                      | 52.7 dB at -5 dBFS  | 52.8 dB at -6 dBFS  | 51.9 dB at -4 dBFS  | at least 50 dB        | model         |
+| Peak SNDR in 10 kHz, model                      | 52.7 dB at -4 dBFS  | 52.9 dB at -5 dBFS  | 51.8 dB at -1.5 dBFS | at least 50 dB       | model         |
 | FVF phase margin, worst of three M2 currents    | 78.1 deg            | 79.1 deg            | 76.4 deg            | 45 deg                | fvf_loop      |
 | FVF crossover over the three M2 currents        | 0.72 to 1.19 MHz    | 0.74 to 1.38 MHz    | 0.68 to 0.86 MHz    |                       | fvf_loop      |
-| Supply power, test logic idle                   | 8.16 uW             | 7.24 uW             | 9.68 uW             | 12 uW at tt           | power         |
+| Supply power, test logic idle                   | 8.37 uW             | 7.24 uW             | 9.68 uW             | 12 uW at tt           | power         |
 | of which the idle controller                    | 0.39 uW             | 0.29 uW             | 0.74 uW             |                       | power         |
 | Bias-family headroom beyond Vdsat               | 0.18 V              | 0.13 V              | 0.20 V              |                       | power         |
 | Test-mode count of 256, sent on sout            | 191                 | 177                 | 201                 |                       | testmode      |
@@ -175,10 +178,10 @@ model in this mode holds both stages' block figures and each FVF's lag.
 | Density error against 0.5 + (vin - vcm)/0.4 V   | 0.012               | 0.070               | 0.043               | 0.1                   | dc3_order2      |
 | Three-level deviation, 256 clocks               | 0.0026              | 0.0039              | 0.0000              | 0.02                  | dc3_order2      |
 | Model against transistors, largest density difference | 0             | 0.0039              | 0                   | 0.01                  | dc3_order2      |
-| Peak SNDR in 10 kHz, model                      | 61.2 dB at -5 dBFS  | 61.5 dB at -6 dBFS  | 56.9 dB at -6 dBFS  | at least 60 dB        | model           |
+| Peak SNDR in 10 kHz, model                      | 61.6 dB at -5 dBFS  | 61.6 dB at -5 dBFS  | 57.1 dB at -6 dBFS  | at least 60 dB        | model           |
 | Largest stable amplitude, model                 | -0.5 dBFS           | -2 dBFS             | 0 dBFS              |                       | model           |
-| y1 - vref and y2 - vref at the peak, model      | +/- 135 mV, +/- 23 mV | +/- 151 mV, +/- 27 mV | +/- 122 mV, +/- 19 mV |                 | model           |
-| Supply power, test logic idle                   | 11.27 uW            | 9.80 uW             | 13.27 uW            | 12 uW at tt           | power           |
+| y1 - vref and y2 - vref at the peak, model      | +/- 133 mV, +/- 22 mV | +/- 156 mV, +/- 28 mV | +/- 120 mV, +/- 19 mV |                 | model           |
+| Supply power, test logic idle                   | 11.49 uW            | 9.80 uW             | 13.27 uW            | 12 uW at tt           | power           |
 | Clocks to recover from 1.5 times full scale     | 32                  | 29                  | 36                  | 128                   | overload_order2 |
 | Clocks to settle after order rises, falls       | 15, 0               | 17, 0               | 13, 0               | 128                   | mode_change     |
 | Stage 2 FVF phase margin, worst of three M2_2 currents | 78.0 deg     | 78.3 deg            | 77.0 deg            | 45 deg                | fvf_loop_order2 |
@@ -188,9 +191,12 @@ model in this mode holds both stages' block figures and each FVF's lag.
 | X2 margin beyond Vdsat at the extremes of M2_2  | 154 mV              | 142 mV              | 67 mV               | at least 30 mV        | mirror_order2   |
 
 The peak SNDR of the second-order mode misses the project's 60 dB at
-ff_1v98_85, where the input noise is highest (79 uVrms) and the transfer's
-current range of about +/- 0.18 uA compresses y1's excursions near full
-scale. The row stands in signoff/pending.
+ff_1v98_85. The input noise there (79 uVrms) allows 59.0 dB at the peak's
+-6 dBFS, and above it a second harmonic limits the SNDR. It comes from a
+slope of the mirror's integrator current that differs by 0.68 % between the
+two DAC states, not from the transfer's range: in the model an ideal linear
+transfer gave 57.2 dB, and equal mirror slopes gave 61.9 dB at -2.5 dBFS
+(doc/failures.rst 1.32). The row stands in signoff/pending.
 
 The limits of the specification are those of signoff/hensd.limits.toml. The
 others are rows of the project's own in signoff/hensd.toml. The power of
@@ -264,18 +270,19 @@ from the same run and stage 2's from those block runs at the corner, which
 share no mismatch draw with it.
 
 The model's figures at each corner are listed in the following table, from
-`make model` and `make corners` on 2026-12-23. The input noise of the model
+`signoff sim` of the model bench (as `make model` runs it) and `make corners`
+on 2026-12-23, the model on the design as built. The input noise of the model
 is the .noise estimate of the noise bench, averaged over both DAC states.
 
 | Figure                                        | tt_1v80_27 | ss_1v62_m20 | ff_1v98_85 |
 |-----------------------------------------------|-----------:|------------:|-----------:|
-| Peak SNDR in 10 kHz, first order              |    52.7 dB |     52.8 dB |    51.9 dB |
-| Amplitude of the peak, first order            |    -5 dBFS |     -6 dBFS |    -4 dBFS |
-| Peak SNDR in 10 kHz, second order             |    61.2 dB |     61.5 dB |    56.9 dB |
-| Amplitude of the peak, second order           |    -5 dBFS |     -6 dBFS |    -6 dBFS |
+| Peak SNDR in 10 kHz, first order              |    52.7 dB |     52.9 dB |    51.8 dB |
+| Amplitude of the peak, first order            |    -4 dBFS |     -5 dBFS |  -1.5 dBFS |
+| Peak SNDR in 10 kHz, second order             |    61.6 dB |     61.6 dB |    57.1 dB |
+| Amplitude of the peak, second order           |    -5 dBFS |     -5 dBFS |    -6 dBFS |
 | Largest stable amplitude, second order        |  -0.5 dBFS |     -2 dBFS |     0 dBFS |
 | Input noise in the model, 20 Hz to 10 kHz     | 68.6 uVrms |  58.2 uVrms | 79.3 uVrms |
-| Largest density difference from dc3           |     0.0039 |           0 |     0.0039 |
+| Largest density difference from dc3           |     0.0039 |      0.0039 |     0.0039 |
 | Largest density difference from dc3_order2    |          0 |      0.0039 |          0 |
 | Test-mode count difference                    |          0 |           0 |          1 |
 
@@ -389,6 +396,7 @@ The other targets are listed in the following table.
 | `make core`      | the Magic layout of fvf_integrator, DRC, LVS and the extracted core bench |
 | `make crossings` | each block's shortest bench at the crossings of the corners, into doc/crossings.rst |
 | `make model`     | the block benches and the model's SNDR sweep at each corner (CORNER=NAME for one), into build/model |
+| `make ripple`    | a 10 mV tone on vdd through the whole modulator at tt_1v80_27, in band and 5.6 kHz under the clock, into build/ripple |
 | `make spectrum`  | a 4096-clock sine on transistors in each loop order at tt_1v80_27 (CORNER and ORDER to change), against the model's bitstream, into build/spectrum |
 | `make single`    | the benches bound at tt_1v80_27 alone (five-level linearity, selftest, flow), into build/single |
 | `make selftest`  | the controller's Icarus benches, then the stock OpenROAD flow into build/flow |
