@@ -436,7 +436,8 @@ circuit trials on the schematic aimed at that slope made it worse at
 ff_1v98_85 (mirror bench, DAC into X): MC3 at W = 4 um to 16 um in place of
 8 um (0.81 % to 3.4 % against 0.63 %), and X raised by MA, MC and MAR at
 W = 3 um and 2 um in place of 4 um (2.4 % and 1.2 %). The row stays open,
-with the state-dependent mirror slope at ff_1v98_85 as its cause.
+with the state-dependent mirror slope at ff_1v98_85 as its cause. With the
+vcm replica of 1.34 the model reads 57.1 dB at ff_1v98_85.
 
 1.33 Return plate on a soft level referred to vss
 -------------------------------------------------
