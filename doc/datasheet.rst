@@ -263,8 +263,8 @@ Supply rejection, 100 Hz to 10 kHz, bit high     52.8 dB       46.6 dB       53.
 Supply rejection at 1 MHz, bit low               16.2 dB       19.2 dB       13.3 dB       30 dB
 Supply rejection at 1 MHz, bit high              38.5 dB       43.3 dB       36.4 dB       30 dB
 Change of vcm per volt of vdd, 100 Hz            0.91 mV/V     5.34 mV/V     0.54 mV/V
-Largest density change, vcm loaded by 75 nA      VCMTT         VCMSS         VCMFF         0.01
-vcm shift, sourcing and sinking 75 nA            VSHTT         VSHSS         VSHFF
+Largest density change, vcm loaded by 75 nA      0.0020        0.0015        0.0034        0.01
+vcm shift, sourcing and sinking 75 nA (mV)       -0.47, 0.29   -0.44, 0.28   -0.55, 0.32
 vcm output peaking, 4.7 pF to 22 pF              1.16          1.21          1.14          1.3
 ===============================================  ============  ============  ============  ==========
 

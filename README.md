@@ -207,20 +207,49 @@ dlygate4sd3_1 out of its hold repair, whose pfet_01v8_hvt bin leaked
 37.7 nA per cell at ss_1v62_m20 in the kit's model (doc/failures.rst 1.24
 and 1.26).
 
-Over 8 fixed-seed mismatch samples at tt_1v80_27 (`make mc` on 2026-12-23,
-extracted core) the density error of dc3 was at most 0.039 against the
-limit of 0.1, the model stayed within 0.0039 of the transistors, and the
-input offset had a sigma of 6.7 mV.
+Over 8 fixed-seed mismatch samples at tt_1v80_27 (`signoff sim` of dc3 with
+8 samples, as `make mc` runs it, on 2026-12-23, on the design as built) the
+density error of dc3 was at most 0.012 against the limit of 0.1, and the
+input offset had a sigma of 2.1 mV. The samples skip the hold phase, so the
+model is compared with the transistors at the corners only. The five-level
+linearity at tt_1v80_27 (`make single`'s benches on the same day) read
+0.0008 against 0.01, with 0 failed checks and 0 unknown outputs in the
+controller's Icarus benches and setup and hold slack of 9.14 ns and
+0.11 ns from the flow.
 
 Each block's shortest bench was also run at the crossings of the corners
-(`make crossings` on 2026-12-23, doc/crossings.rst) before the DAC return of
-doc/failures.rst 1.27: slow and cold at 1.98 V, fast and hot at 1.62 V, and
-both with the resistor and capacitor corners swapped. Every row held except
-the same-sign DAC charge at ff_1v98_85 with low resistance and capacitance,
-2.22 fC against 2 fC. With the return through node A, iref_dac_tran reads
-0.52 fC there and 1.10 fC at ss_1v62_m20 with high resistance and
-capacitance, and that case is a row of bench/crossings.toml. `make crossings`
-was not rerun for the other blocks.
+(the benches of `make crossings`, on 2026-12-23, on the design as built,
+doc/crossings.rst): slow and cold at 1.98 V, fast and hot at 1.62 V, and
+both with the resistor and capacitor corners swapped. Every row held. The
+same-sign DAC charge read 0.52 fC at ff_1v98_85 with low resistance and
+capacitance and 1.10 fC at ss_1v62_m20 with high, and the first of these is
+a row of bench/crossings.toml.
+
+The supply rejection and the sensor bias are listed in the following table,
+from `signoff sim` of the supply, vcm_load and vcm_buffer benches on
+2026-12-23 on the design as built. The supply rejection is the ratio of the
+vin to y and vdd to y transfers with y held at vref, a small-signal figure
+of the continuous-time path. The vcm load is 75 nA drawn from vcm or pushed
+into it, and the density change is read from the integrator's charge
+balance over each 256-clock window.
+
+| Figure                                          | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                 | Bench         |
+|-------------------------------------------------|---------------------|---------------------|---------------------|-----------------------|---------------|
+| Supply rejection, 100 Hz to 10 kHz, bit low, high | 52.2 dB, 52.8 dB  | 44.7 dB, 46.6 dB    | 51.5 dB, 53.4 dB    | at least 40 dB        | supply        |
+| Supply rejection at 1 MHz, bit low, high        | 16.2 dB, 38.5 dB    | 19.2 dB, 43.3 dB    | 13.3 dB, 36.4 dB    | at least 30 dB        | supply        |
+| Change of vcm per volt of vdd, 100 Hz           | 0.91 mV/V           | 5.34 mV/V           | 0.54 mV/V           |                       | supply        |
+| Largest density change with 75 nA on vcm        | 0.0020              | 0.0015              | 0.0034              | 0.01                  | vcm_load      |
+| vcm shift, sourcing and sinking 75 nA           | -0.47 mV, +0.29 mV  | -0.44 mV, +0.28 mV  | -0.55 mV, +0.32 mV  |                       | vcm_load      |
+| vcm output peaking, 4.7 pF to 22 pF             | 1.16                | 1.21                | 1.14                | 1.3                   | vcm_buffer    |
+
+The supply rejection at 1 MHz misses its row with the bit low, because the
+DAC return capacitor hangs from bit_b, which the flop holds at vdd while the
+bit is low. A plate driven from a level referred to vss met the row but
+its level sagged with the transition density (doc/failures.rst 1.33), so
+the row stands in signoff/pending. A 10 mV tone on vdd through the whole
+modulator at tt_1v80_27 (`make ripple` on 2026-12-23, before the vcm
+replica, 4096 clocks at vcm + 0.05 V) read -79.3 dBFS in band (5625 Hz),
+15.3 uVrms at the input, and -134.8 dBFS 5.6 kHz under the clock frequency.
 
 The noise row is not met, and doc/failures.rst (1.7 and 1.14) gives the four
 recorded attempts and the analysis of its floor, and doc/noise/ holds a record
