@@ -320,12 +320,19 @@ coherent sine of 4096 clocks at -6 dBFS (5.6 kHz, bin 9) on transistors at
 tt_1v80_27 in each mode, after the discarded clocks, and the model's
 bitstream for the same input and length from the transistor run's state.
 Both come without input noise, because ngspice's devices are silent in
-transient. The results of 2026-12-23 are listed in the following table.
+transient. The results of `make spectrum`'s runs on 2026-12-23 on the design
+as built, with the vcm replica, are listed in the following table. The plot
+doc/plots/sine_runs.png is still that of the earlier design.
 
 | Loop order | SNDR in 10 kHz, transistors | SNDR in 10 kHz, model | Ones density, transistors and model |
 |-----------:|----------------------------:|----------------------:|------------------------------------:|
-| 1          |                     58.9 dB |               56.2 dB |                      0.4898, 0.4898 |
-| 2          |                     72.8 dB |               72.4 dB |                      0.4900, 0.4900 |
+| 1          |                     61.7 dB |               57.8 dB |                      0.4959, 0.4956 |
+| 2          |                     69.8 dB |               73.3 dB |                      0.4959, 0.4959 |
+
+Before the vcm replica the same runs read 58.9 dB and 56.2 dB in the
+first-order mode and 72.8 dB and 72.4 dB in the second-order mode. A
+single sine record of 4096 clocks without input noise is sensitive to the
+loop's tones, which moved with the input's level against vcm.
 
 The first-order SNDR fell from 55.4 dB to 52.7 dB at tt_1v80_27 when the
 model took each FVF's lag and the DAC return through node A, and is held by
