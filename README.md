@@ -330,9 +330,8 @@ doc/plots/sine_runs.png is still that of the earlier design.
 | 2          |                     69.8 dB |               73.3 dB |                      0.4959, 0.4959 |
 
 Before the vcm replica the same runs read 58.9 dB and 56.2 dB in the
-first-order mode and 72.8 dB and 72.4 dB in the second-order mode. A
-single sine record of 4096 clocks without input noise is sensitive to the
-loop's tones, which moved with the input's level against vcm.
+first-order mode and 72.8 dB and 72.4 dB in the second-order mode. The
+cause of that change was not analysed.
 
 The first-order SNDR fell from 55.4 dB to 52.7 dB at tt_1v80_27 when the
 model took each FVF's lag and the DAC return through node A, and is held by
