@@ -270,7 +270,7 @@ vcm output peaking, 4.7 pF to 22 pF              1.16          1.21          1.1
 
 The supply rejection at 1 MHz misses its row with the bit low, because the
 DAC return capacitor hangs from bit_b, which the flop holds at vdd. The row
-stands in signoff/pending (section 10). vcm may source or sink 75 nA and
+stands in signoff/pending. vcm may source or sink 75 nA and
 must see between 4.7 pF and 22 pF. Its replica sources at most its 0.125 uA
 of bias, so from the supply ramp 22 pF takes up to about 90 us to reach its
 level.

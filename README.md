@@ -135,11 +135,16 @@ tt_1v80_27 and the model's SNDR come from `signoff sim` of those benches on
 2026-12-23 on the design as built, with the vcm replica of section 1 (dc3 at
 tt_1v80_27 from the same netlists before the supply bench was added, which
 changes no circuit). The other rows come from `make corners` on the same
-day, before the vcm replica, which changed bias_gen only and moved none of
-the block benches that were rerun at tt_1v80_27 and ff_1v98_85 (fvf_loop,
-mirror, noise, iref_dac_tran, transfer, mirror_order2, fvf_loop_order2,
-comparator_tran). doc/datasheet.rst carries the figures with the run of each,
-and its generated tables are still those of the earlier design.
+day, before the vcm replica, which changed bias_gen only. On the design as
+built, the `signoff run` of `.ci/run` on a clean clone (2026-12-23) read
+these worst figures over the corners for the rows of the older runs: range
+deviation 0.0039 and range margin 0.059, overload recovery 22 clocks and 37
+clocks in the second-order mode, test-mode count error 1, FVF phase margin
+76.4 deg and 77.0 deg for stage 2, mirror slope error 0.62 % and bend
+0.15 %, same-sign DAC charge 0.83 fC and glitch 4.9 fC, comparator resolve
+time 26.2 ns, flop slave shut 195.2 ns before the decision, and noise
+79.4 uVrms (.noise estimate). doc/datasheet.rst carries the figures with the
+run of each, and its generated tables are still those of the earlier design.
 
 | Figure                                          | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                 | Bench         |
 |-------------------------------------------------|---------------------|---------------------|---------------------|-----------------------|---------------|
@@ -167,10 +172,15 @@ and its generated tables are still those of the earlier design.
 | Flop slave closed before the comparator decides | 195.2 ns            | 195.3 ns            | 195.2 ns            | at least 5 ns         | timing        |
 | Comparator resolve time                         | 6.8 ns              | 26.2 ns             | 3.0 ns              | 100 ns                | comparator_tran |
 
-The second-order rows are listed in the following table, from the same
-runs. dc3_order2 and power come from the rerun, after the second-order runs
-were set to discard 160 clocks while stage 2's bias settles. The SNDR of the
-model in this mode holds both stages' block figures and each FVF's lag.
+The second-order rows are listed in the following table. The SNDR, the
+y1 and y2 ranges and the power at tt_1v80_27 come from the runs on the
+design as built. The other rows come from `make corners` before the vcm
+replica, with dc3_order2 from its rerun after the second-order runs were set
+to discard 160 clocks while stage 2's bias settles. On the design as built
+the `signoff run` of `.ci/run` read worst figures of 0.063 for the density
+error, 0.0013 for the deviation and 0.0039 for the model's agreement in this
+mode. The SNDR of the model in this mode holds both stages' block figures
+and each FVF's lag.
 
 | Figure                                          | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                 | Bench           |
 |-------------------------------------------------|---------------------|---------------------|---------------------|-----------------------|-----------------|
