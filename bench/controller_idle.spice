@@ -11,7 +11,7 @@ hensd test controller idle, supply current
 * whole-modulator run from 1 minute to 50. The power bench adds the two
 * supply currents, both at the corner's vdd.
 .include models.spice
-.option num_threads=1 reltol=1e-4
+.option num_threads=1 reltol=1e-4 klu
 
 .param period      = 390.625n
 .param edge        = 2n

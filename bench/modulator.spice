@@ -15,9 +15,10 @@ hensd whole modulator at stepped DC inputs
 
 * At the default reltol and a 10 ns step the StrongARM can sit at its balance
 * point for most of a half period, and the flop then takes a decision that no
-* clock made. reltol = 1e-4 with a 5 ns step gave the same bitstream on the
-* timing bench as 1e-5 with a 1 ns step.
-.option num_threads=1 reltol=1e-4
+* clock made. reltol = 1e-4 with a 5 ns step gave the same dc3 densities and
+* hold-phase figures as 1e-5 with a 1 ns step. The KLU solver gives the same
+* figures in less time.
+.option num_threads=1 reltol=1e-4 klu
 
 * ----------------------------------------------------------------------------
 * run plan
@@ -145,6 +146,10 @@ cload   bit     0       10f
 
 .control
 set noaskquit
+
+* ngspice cuts trtol to 1 in a deck with any code model, which doubled the
+* time points of the test-mode runs, so it is held at the default of 7.
+set xtrtol = 7
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(bit) v(vcm) v(ibias) i(vsupply) v(xdut.a) v(xdut.y) v(xdut.xdac.source)
