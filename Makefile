@@ -132,8 +132,10 @@ selftest-flow: $(FLOW_NETLIST)
 # ---- datasheet -------------------------------------------------------------
 
 # Tables and plots from the runs under build/; a missing run stops it.
+# SIGNOFF_RUN=build/signoff/hensd takes the corner, model, mc and single
+# figures from a whole signoff run instead.
 datasheet:
-	$(PYTHON) -m hensd.datasheet
+	$(PYTHON) -m hensd.datasheet $(if $(SIGNOFF_RUN),--signoff-run $(SIGNOFF_RUN))
 
 # ---- tests -----------------------------------------------------------------
 

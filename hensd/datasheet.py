@@ -337,12 +337,12 @@ class Run:
                                f"{self.path(bench, corner)} ({self.target})")
 
 
-def runs_at(root, model=None, signoff=None, spectrum=None):
+def runs_at(root, model=None, signoff=None, spectrum=None, whole=None):
     root = Path(root)
     model = Path(model) if model else root / "model"
     single = Path(signoff) if signoff else root / "single"
     spectrum = Path(spectrum) if spectrum else root / "spectrum"
-    return {
+    runs = {
         "corners":   Run("corners",   root / "corners" / "all",  "make corners"),
         "model":     Run("model",     model,                     "make model"),
         "mc":        Run("mc",        root / "mc",               "make mc"),
@@ -351,6 +351,13 @@ def runs_at(root, model=None, signoff=None, spectrum=None):
         "single":    Run("single",    single,                    "make single"),
         "spectrum":  Run("spectrum",  spectrum,                  "make spectrum"),
     }
+
+    # A whole sign-off run holds every bench that the corners, model, mc and
+    # single runs make, so it can stand for all four under its own name.
+    if whole:
+        run = Run("signoff", Path(whole), "signoff run signoff/hensd.toml")
+        runs.update(corners=run, model=run, mc=run, single=run, signoff=run)
+    return runs
 
 
 def read_values(path):
@@ -473,8 +480,9 @@ class Runs:
         """Run and netlist of a plot, for its title."""
         if bench == "model":
             return "model run"
-        netlists = dict.fromkeys(self.netlist(self.runs[name], bench, corner) for corner in corners)
-        return f"{name} run, {', '.join(netlists)}"
+        run = self.runs[name]
+        netlists = dict.fromkeys(self.netlist(run, bench, corner) for corner in corners)
+        return f"{run.name} run, {', '.join(netlists)}"
 
 
 # ----------------------------------------------------------------------------
@@ -1413,6 +1421,8 @@ def main(argv=None):
     parser.add_argument("--model", type=Path, help="model run folder (default RUNS/model)")
     parser.add_argument("--spectrum", type=Path, help="run of the transistor sine runs (default RUNS/spectrum)")
     parser.add_argument("--signoff", type=Path, help="run of the one-corner benches (default RUNS/single)")
+    parser.add_argument("--signoff-run", type=Path,
+                        help="folder of a whole signoff run, in place of the corners, model, mc and single runs")
     parser.add_argument("--config", type=Path, default=Path("signoff/hensd.toml"))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--doc", type=Path, default=Path("doc"))
@@ -1424,7 +1434,7 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    runs = Runs(config, runs_at(args.runs, args.model, args.signoff, args.spectrum))
+    runs = Runs(config, runs_at(args.runs, args.model, args.signoff, args.spectrum, args.signoff_run))
 
     # Each output is written only from complete inputs, and every gap is named.
     failed = []

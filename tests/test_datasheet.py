@@ -92,6 +92,31 @@ def test_missing_run_names_it(tmp_path, config):
         datasheet.result_of(config.rows["function_mismatch"], runs)
 
 
+def test_whole_signoff_run_stands_for_the_others(tmp_path, cases, config):
+    folder = cases / "datasheet"
+    spec = tmp_path / "whole" / "spec"
+    spec.mkdir(parents=True)
+    samples = (folder / "mc_values.csv").read_text().splitlines()[1:]
+    (spec / "values.csv").write_text((folder / "values.csv").read_text() + "\n".join(samples) + "\n")
+    for corner in CORNERS:
+        (spec / "dc3" / corner).mkdir(parents=True)
+        (spec / "dc3" / corner / "cells.spice").write_text(f"* cells\n* {datasheet.EXTRACTED}\n")
+    runs = datasheet.Runs(config, datasheet.runs_at(tmp_path, whole=tmp_path / "whole"))
+
+    function = datasheet.result_of(config.rows["function"], runs)
+    spread = datasheet.result_of(config.rows["function_mismatch"], runs)
+    assert (function.run, spread.run) == ("signoff", "signoff")
+    assert spread.values == {"tt_1v80_27": 0.0390625}
+    assert runs.source("corners", "dc3", CORNERS) == "signoff run, extracted core"
+    assert runs["crossings"].name == "crossings"
+
+
+def test_missing_whole_signoff_run_names_it(tmp_path, config):
+    runs = datasheet.Runs(config, datasheet.runs_at(tmp_path, whole=tmp_path / "none"))
+    with pytest.raises(MeasurementError, match=r"signoff run: .*values.csv is missing \(signoff run signoff/hensd.toml\)"):
+        datasheet.result_of(config.rows["function"], runs)
+
+
 def test_missing_sample_fails(tmp_path, cases, config):
     values = datasheet.read_values(cases / "datasheet" / "mc_values.csv")
     entries = [entry for entry in values["function_mismatch"] if not entry[0].endswith("sample 2")]
