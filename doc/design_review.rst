@@ -370,7 +370,10 @@ extracted core from R13 on.
      - major
      - The cause is the device count of the idle stage 2 in every Newton
        iteration (doc/failures.rst 1.37). Mismatch samples of dc3 skip the
-       hold phase and the rows run longest first. No step or option that
-       kept the bitstream was faster.
+       hold phase and the rows run longest first. The decks take the KLU
+       solver, and the test-mode runs keep trtol at 7, which ngspice cut to
+       1 for the code model. Every looser tolerance and bypass moved the
+       hold-phase figures against a reference at reltol = 1e-5 and a 1 ns
+       step (doc/failures.rst 1.38).
      - the CI wall time that .ci/run prints
      - open: over 30 minutes

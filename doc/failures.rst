@@ -512,3 +512,43 @@ but moved the second-order density at vcm + 0.1 V by two counts, and
 bypass changed the timing bench's bitstream from clock 20, so both were
 left out. The mismatch samples of dc3 now skip the hold phase, which only
 the corner runs' model comparison reads, and the rows run longest first.
+
+1.38 Simulator settings of the whole-modulator deck
+----------------------------------------------------
+
+A dc3 run with its hold phase costs about 0.41 ms of ngspice a Newton
+iteration, with 4.1 iterations a time point and 206 accepted points a clock
+at tt_1v80_27. Of those points, 130 fall within 10 ns of the two clock edges
+and 78 are set by the 5 ns step limit. Looser settings were compared on dc3
+with a reference at reltol = 1e-5 and a 1 ns step, on the densities and on
+the hold-phase figures, which are the most sensitive part of the run. The
+deck's own setting (reltol = 1e-4, 5 ns step) read every density within one
+count of the reference at the three corners, the same comparator offset and
+hysteresis (-0.40 mV and -0.79 mV) and the resistance at y within 0.4 %.
+The other settings are given in the following table. The saving is that of
+the time a clock in 154-clock runs started side by side, or, where marked
+(it), that of the Newton iterations of the dc3 run at tt_1v80_27.
+
+==============================  ============  ==========================================================
+Setting                         Saving        Finding
+==============================  ============  ==========================================================
+KLU solver                      7 %           the same densities, hold figures within 0.5 %
+reltol = 3e-4, KLU              23 %          hysteresis read -3.97 mV at tt_1v80_27
+reltol = 1e-3                   43 %          with KLU and bypass, no function at ff_1v98_85 (density 0
+                                              at every level)
+bypass = 1, KLU                 28 %          same-sign charge read doubled, Ro -35 % at tt_1v80_27
+trtol = 12, KLU                 9 % (it)      offset and hysteresis -0.79 mV and -1.59 mV at tt_1v80_27
+trtol = 20, KLU                 16 % (it)     hysteresis -3.97 mV at tt_1v80_27
+trtol = 40, bypass, KLU         52 %          hysteresis -17.5 mV at ff_1v98_85
+10 ns step limit, KLU           9 % (it)      every density within one count of the reference, not run
+                                              on dc3_order2, so not taken
+==============================  ============  ==========================================================
+
+The comparator's trip points are the first figures to move, because a loose
+tolerance lets the StrongARM sit near its balance point for small inputs.
+The test-mode runs had a further cost of their own. ngspice cuts trtol to 1
+in any deck with a code model, so the d_cosim controller gave those runs 339
+points a clock against 206. The deck now holds trtol at 7 with xtrtol, and
+a 150-clock test-mode run took 70 s instead of 97 s. The deck keeps
+reltol = 1e-4, trtol = 7 and the 5 ns step, and takes the KLU solver, which
+also suits the idle controller's deck with its 2,660 transistors.
