@@ -317,6 +317,7 @@ class Run:
     name:   str
     folder: Path
     target: str
+    whole:  bool = False
 
     def path(self, *parts):
         return self.folder / "spec" / Path(*parts)
@@ -355,7 +356,7 @@ def runs_at(root, model=None, signoff=None, spectrum=None, whole=None):
     # A whole sign-off run holds every bench that the corners, model, mc and
     # single runs make, so it can stand for all four under its own name.
     if whole:
-        run = Run("signoff", Path(whole), "signoff run signoff/hensd.toml")
+        run = Run("signoff", Path(whole), "signoff run signoff/hensd.toml", whole=True)
         runs.update(corners=run, model=run, mc=run, single=run, signoff=run)
     return runs
 
@@ -639,13 +640,21 @@ def bench_table(config, runs, figures, run_name="corners"):
     run = runs[run_name]
     rows = []
     for label, bench, name, unit, decimals, how in figures:
-        cells = []
+        cells, corners = [], []
         for corner in config.corner_names:
+            # A signoff run simulates a bench only at the corners that its
+            # rows bind, so the others are marked rather than missed.
+            if run.whole and not run.path(bench, corner).is_dir():
+                cells.append("not run")
+                continue
+            corners.append(corner)
             value = problems.attempt(bench_figure, runs, bench, name, corner, how, run_name)
             if value is not None:
                 cells.append(f"{rounded(value[0], decimals)} to {rounded(value[1], decimals)}"
                              if how in ("span", "pair") else rounded(value, decimals))
-        netlists = [problems.attempt(runs.netlist, run, bench, corner) for corner in config.corner_names]
+        if not corners:
+            problems.append(f"{run.name} run: no {bench} folder at any corner ({run.target})")
+        netlists = [problems.attempt(runs.netlist, run, bench, corner) for corner in corners]
         rows.append([label, *cells, unit or "-", bench, run.name,
                      ", ".join(dict.fromkeys(netlist for netlist in netlists if netlist))])
     problems.check()

@@ -283,6 +283,30 @@ def test_power_without_the_second_order_fails(tmp_path, cases, config):
         datasheet.bench_table(config, runs, datasheet.POWER)
 
 
+def whole_power_run(tmp_path, cases, config, corners):
+    lines = (cases / "datasheet" / "power.log").read_text()
+    for corner in corners:
+        folder = tmp_path / "whole" / "spec" / "power" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(lines)
+        (folder / "cells.spice").write_text("* cells\n* fvf_integrator\n")
+    return datasheet.Runs(config, datasheet.runs_at(tmp_path, whole=tmp_path / "whole"))
+
+
+def test_whole_run_marks_the_corners_it_did_not_run(tmp_path, cases, config):
+    runs = whole_power_run(tmp_path, cases, config, ["tt_1v80_27"])
+    table = datasheet.bench_table(config, runs, datasheet.POWER)
+    rows = {line[:41].strip(): line[41:].split() for line in table[3:-1]}
+    assert rows["Supply power, test low, first order"] == ["7.99", "not", "run", "not", "run", "uW", "power",
+                                                           "signoff", "schematic"]
+
+
+def test_whole_run_without_the_bench_fails(tmp_path, cases, config):
+    runs = whole_power_run(tmp_path, cases, config, [])
+    with pytest.raises(MeasurementError, match=r"signoff run: no power folder at any corner"):
+        datasheet.bench_table(config, runs, datasheet.POWER)
+
+
 @pytest.mark.parametrize("printed", [(180.5, 150.2), (150.2, 180.5)])
 def test_least_and_span_of_stage_two(tmp_path, cases, config, printed):
     runs = make_runs(tmp_path, cases, config)
