@@ -97,7 +97,7 @@ vxoff    x_off    xstep 0
 .control
 set noaskquit
 save i(vy) i(vdacx) i(vxon) i(vxoff) v(bit) v(x) v(xdac.dump) v(xdac.tail) v(xdac.source) v(vdd)
-tran 0.2n 87.6u 0 1n
+tran 0.2n 87.6u 0 4n
 
 * ---- static current and leakage at x = 0.25, 0.40, 0.55 V ------------------
 meas tran on_low   avg i(vxon)  from=29u to=30u
