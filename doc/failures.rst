@@ -552,3 +552,8 @@ points a clock against 206. The deck now holds trtol at 7 with xtrtol, and
 a 150-clock test-mode run took 70 s instead of 97 s. The deck keeps
 reltol = 1e-4, trtol = 7 and the 5 ns step, and takes the KLU solver, which
 also suits the idle controller's deck with its 2,660 transistors.
+
+The DAC bench (iref_dac_tran) keeps reltol = 1e-5, and its step limit went
+from 1 ns to 4 ns. Its charges moved by under 0.01 fC at the three corners
+(same-sign charge 0.827 fC to 0.832 fC and glitch 4.924 fC to 4.922 fC at
+tt_1v80_27), and the run took 48 s instead of about 100 s.
