@@ -7,7 +7,8 @@ hensd clock timing testbench
 
 * At the default reltol and a 5 ns step, ngspice held the StrongARM at its
 * balance point for a whole half period and moved bit_q ahead of its clock,
-* so the tolerance is tightened to 1e-5 and the step kept to 1 ns.
+* so the tolerance is tightened to 1e-5. A 2 ns step limit gave the same bit
+* edges within 1 ps as 1 ns at every corner.
 .option num_threads=1 reltol=1e-5
 
 .param vdd    = 1.8
@@ -54,7 +55,7 @@ cload   bit     0       10f
 save v(vdd) v(clk) v(xdut.bit_q) v(xdut.q) v(xdut.qb) v(xdut.clk_r)
 
 * 100 clocks, and two more for the last capture
-tran 0.5n 47.84375u 0 1n
+tran 0.5n 47.84375u 0 2n
 
 let period = 390.625e-9
 let tclk   = 8e-6
