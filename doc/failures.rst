@@ -556,4 +556,6 @@ also suits the idle controller's deck with its 2,660 transistors.
 The DAC bench (iref_dac_tran) keeps reltol = 1e-5, and its step limit went
 from 1 ns to 4 ns. Its charges moved by under 0.01 fC at the three corners
 (same-sign charge 0.827 fC to 0.832 fC and glitch 4.924 fC to 4.922 fC at
-tt_1v80_27), and the run took 48 s instead of about 100 s.
+tt_1v80_27), and the run took 48 s instead of about 100 s. The timing
+bench, also at reltol = 1e-5, went from a 1 ns to a 2 ns step limit with the
+same bit edges within 1 ps and the same gap within 0.01 ns.
