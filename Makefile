@@ -52,7 +52,7 @@ core: netlists $(LAYOUT)
 typ: netlists $(LAYOUT)
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 0
 
-BENCHES := dc3 range overload timing noise fvf_loop mirror supply power testmode comparator_tran iref_dac_tran input_stage_dc \
+BENCHES := dc3 range overload timing noise fvf_loop mirror supply return_level power testmode comparator_tran iref_dac_tran input_stage_dc \
            dc3_order2 overload_order2 mode_change transfer mirror_order2 fvf_loop_order2 vcm_load vcm_buffer
 comma   := ,
 empty   :=
