@@ -72,6 +72,7 @@ LABELS = {
     "timing_gap":           "Flop slave shut before the comparator decides",
     "dac_glitch":           "DAC charge beyond the ideal step, entering X",
     "dac_same_sign":        "Same-sign charge per DAC transition",
+    "dac_return_level":     "DAC return level spread with the bit pattern",
     "input_flatness":       "Input resistance change, 0.2 V to 0.7 V",
     "supply_rejection_band": "Supply rejection at y, 100 Hz to 10 kHz, both DAC states",
     "supply_rejection_1mhz": "Supply rejection at y, 1 MHz, both DAC states",
