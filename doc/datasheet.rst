@@ -221,7 +221,7 @@ derate, and no analog corner bears on them, so their corner reads none.
 3.4 Bench figures
 -----------------
 
-The benches of the corners run print further figures that no limit binds.
+The benches print further figures that no limit binds.
 They are listed in the following table. Gain is the slope of the ones
 density against vin, and offset is the input at which the fitted line
 crosses a density of 1/2.
@@ -251,26 +251,31 @@ high. The vcm_load bench runs the whole modulator at vcm - 0.1 V, vcm and
 vcm + 0.1 V with vcm unloaded, sourcing 75 nA and sinking 75 nA, and reads
 each window's density from the integrator's charge balance over 256 clocks.
 The vcm_buffer bench reads the peaking of the vcm output impedance against
-that of its load capacitance alone. The figures of these runs
-(``signoff sim`` on 2026-12-23, FVF core extracted, the other blocks
-schematics) are listed in the following table.
+that of its load capacitance alone. The return_level bench reads the DAC's
+return level just before each plate edge, with the plate idle, after
+alternating bits and after runs of four. The figures of these benches, from
+the ``signoff run`` of a clean clone on 2026-12-24 (FVF core extracted, the
+other blocks schematics), are listed in the following table.
 
 ===============================================  ============  ============  ============  ==========
 Figure                                           tt_1v80_27    ss_1v62_m20   ff_1v98_85    Limit
 ===============================================  ============  ============  ============  ==========
-Supply rejection, 100 Hz to 10 kHz, bit low      52.2 dB       44.7 dB       51.5 dB       40 dB
+Supply rejection, 100 Hz to 10 kHz, bit low      54.1 dB       44.9 dB       55.1 dB       40 dB
 Supply rejection, 100 Hz to 10 kHz, bit high     52.8 dB       46.6 dB       53.4 dB       40 dB
-Supply rejection at 1 MHz, bit low               16.2 dB       19.2 dB       13.3 dB       30 dB
-Supply rejection at 1 MHz, bit high              38.5 dB       43.3 dB       36.4 dB       30 dB
+Supply rejection at 1 MHz, bit low               36.0 dB       42.7 dB       33.4 dB       30 dB
+Supply rejection at 1 MHz, bit high              37.1 dB       41.3 dB       34.8 dB       30 dB
 Change of vcm per volt of vdd, 100 Hz            0.91 mV/V     5.34 mV/V     0.54 mV/V
-Largest density change, vcm loaded by 75 nA      0.0020        0.0015        0.0034        0.01
+DAC return level                                 0.571 V       0.624 V       0.510 V
+Return level spread with the bit pattern         0.047 mV      0.059 mV      0.048 mV      1 mV
+Largest density change, vcm loaded by 75 nA      0.0027        0.0018        0.0041        0.01
 vcm shift, sourcing and sinking 75 nA (mV)       -0.47, 0.29   -0.44, 0.28   -0.55, 0.32
 vcm output peaking, 4.7 pF to 22 pF              1.16          1.21          1.14          1.3
 ===============================================  ============  ============  ============  ==========
 
-The supply rejection at 1 MHz misses its row with the bit low, because the
-DAC return capacitor hangs from bit_b, which the flop holds at vdd. The row
-stands in signoff/pending. vcm may source or sink 75 nA and
+The DAC's return plate swings between vss and the return level, which a
+follower from vdd sets from a replica branch referred to vss, so neither
+the supply nor the transition density moves the charge that the plate
+returns to node A. vcm may source or sink 75 nA and
 must see between 4.7 pF and 22 pF. Its replica sources at most its 0.125 uA
 of bias, so from the supply ramp 22 pF takes up to about 90 us to reach its
 level.
@@ -427,8 +432,10 @@ modulator runs a -6 dBFS sine in bin 9 of 4096 counted clocks at
 tt_1v80_27, and the model runs the same input from the transistor run's
 state, with the loop parameters read in the same run. ngspice's devices
 are silent in transient, so the model runs without its input noise here.
-Both bitstreams are windowed and measured as in section 6.1. The results are
-listed in the following table.
+Both bitstreams are windowed and measured as in section 6.1. The results,
+from ``make spectrum`` on 2026-12-24 with the decks as they stand but before
+the DAC's return plate moved to a level of its own, are listed in the
+following table.
 
 .. include:: datasheet_tables.rst
    :start-after: .. start of table sine
@@ -508,18 +515,20 @@ the test-mode row of section 3.2.
 8 Power
 =======
 
-The supply power with test low and the test controller idle is listed at
-each corner and in both orders in the following table, with the modulator's
+The supply power with test low and the test controller idle is listed in
+both orders in the following table, with the modulator's
 and the idle controller's parts, the voltage at the ibias pin and the least
 headroom of the bias family beyond the saturation voltage of its devices.
 The power bench runs the modulator once with order low and once with order
 high, and adds the same idle controller to each. The power rows of both
-orders are bound at typical only. The idle controller is the flow's routed netlist
+orders are bound at typical only, so the sign-off run simulates the power
+bench at tt_1v80_27 alone and the other corners read not run. The idle
+controller is the flow's routed netlist
 in kit cells (its CDL from write_cdl), run in a deck of its own
 (bench/controller_idle.spice) at the corner's supply with the modulator's
 clock, and its supply power is added
-to the modulator's (doc/failures.rst 1.23). Its part reads highest at
-ss_1v62_m20: there the kit's model of the pfet_01v8_hvt of W = 0.42 um and
+to the modulator's (doc/failures.rst 1.23). In the make corners run of
+2026-12-23 its part read highest at ss_1v62_m20: there the kit's model of the pfet_01v8_hvt of W = 0.42 um and
 L = 0.5 um, two of which sit in each sky130_fd_sc_hd__dlygate4sd3_1, leaks
 37.7 nA while off, and the flow's 11 hold buffers of that cell draw about
 0.67 uW of the 0.96 uW (doc/failures.rst 1.24). The same device leaks
@@ -532,7 +541,9 @@ L = 0.5 um, two of which sit in each sky130_fd_sc_hd__dlygate4sd3_1, leaks
 The static current is set by ibias. The ibias diode (0.5 uA), IB (1 uA),
 the DAC (1 uA, drawn from vdd in either state), M7 (0.5 uA) and the vgg, vpc
 and vref legs (0.25 uA each) draw 3.75 uA in all, or 6.75 uW at 1.8 V, and
-the keep-alive of the DAC's dump adds about 40 nA. The comparator, SR latch,
+the keep-alive of the DAC's dump adds a few tens of nanoamperes. The DAC's return level
+adds its 59 nA reference and the follower's standing current of 131 nA to
+146 nA, and the plate's own charge is drawn from that level. The comparator, SR latch,
 flop and clock cells draw dynamic current and leakage only. The mid-rail
 tap draws current only while test is high. With order high, stage 2, the
 transfer, DAC2 and the stage 2 bias legs add their static currents from the

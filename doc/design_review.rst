@@ -231,7 +231,8 @@ extracted core from R13 on.
        R: 2.22 fC of same-sign charge at ff_1v98_85 with low R and C.
      - minor
      - A 55 fF MIM from bit_b to node A and a smaller tail capacitor
-       (doc/failures.rst 1.27).
+       (doc/failures.rst 1.27). The plate later moved to a level of its
+       own (R33).
      - iref_dac_tran, every corner and both passive crossings: 0.42 fC to
        1.10 fC; row dac_same_sign_rc_low of bench/crossings.toml
      - closed
@@ -302,21 +303,27 @@ extracted core from R13 on.
        low and passes supply ripple into node A: 13 dB to 19 dB of supply
        rejection at 1 MHz.
      - major
-     - A plate driven from a level referred to vss was tried; its level
-       sagged with the transition density (doc/failures.rst 1.33) and it
-       was taken back. A supply bench with rows of 40 dB in band and 30 dB
-       at 1 MHz now runs at every corner.
-     - supply, every corner (rows supply_rejection_band and
-       supply_rejection_1mhz); make ripple
-     - open: 16.2, 19.2 and 13.3 dB at 1 MHz at tt, ss and ff, in
-       signoff/pending
+     - The plate of a 230 fF return capacitor swings between vss and a
+       level that a follower sets from a replica branch referred to vss,
+       so the level settles back after every edge whatever the transition
+       density. A first plate on a diode level sagged with the density
+       (doc/failures.rst 1.33 and 1.39). A supply bench with rows of 40 dB
+       in band and 30 dB at 1 MHz runs at every corner.
+     - supply and return_level, every corner (rows supply_rejection_band,
+       supply_rejection_1mhz and dac_return_level); make ripple
+     - closed: 36.0, 41.3 and 33.4 dB at 1 MHz at tt, ss and ff; level
+       spread under 0.06 mV
    * - R34
      - make mc, make single and make crossings were last run on an earlier
        design, and the datasheet named tables that its tables file lacked.
      - minor
      - Rerun the records on the design as built and regenerate the tables.
-     - make datasheet
-     - open: the records were not rerun on this design
+       A whole signoff run can stand for the corners, model, mc and single
+       runs, and corners that it does not simulate read not run.
+     - make datasheet SIGNOFF_RUN=build/signoff/hensd, from the clean-clone
+       signoff run, make crossings and make spectrum of 2026-12-24
+     - closed: every table that doc/datasheet.rst names is generated; the
+       sine runs predate the return plate's own level
    * - R35
      - vcm is both the sensor bias and the gate line of every NMOS copy of
        the bias, so 50 nA drawn by the sensor moves every copy by about
@@ -376,4 +383,4 @@ extracted core from R13 on.
        hold-phase figures against a reference at reltol = 1e-5 and a 1 ns
        step (doc/failures.rst 1.38).
      - the CI wall time that .ci/run prints
-     - open: over 30 minutes
+     - open: 3212 s on a clean clone on 2026-12-24, over 30 minutes

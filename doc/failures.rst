@@ -559,3 +559,40 @@ from 1 ns to 4 ns. Its charges moved by under 0.01 fC at the three corners
 tt_1v80_27), and the run took 48 s instead of about 100 s. The timing
 bench, also at reltol = 1e-5, went from a 1 ns to a 2 ns step limit with the
 same bit edges within 1 ps and the same gap within 0.01 ns.
+
+1.39 Return plate on a replica-biased follower
+----------------------------------------------
+
+The second attempt at the 1 MHz supply rejection drives the return plate
+from an inverter on bit whose supply is a level referred to vss: a
+W = 1 um L = 4 um standard-threshold diode at 59 nA (four vpb units in
+series) sets a gate line, decoupled by 0.5 pF, and a W = 2 um L = 1 um lvt
+follower from vdd, with a mirror of the diode as its standing current, gives
+the level (0.57, 0.62 and 0.51 V at tt, ss and ff). No loop moves the
+follower's gate, so after each plate edge the level settles back to the same
+value whatever the transition density. A regulated level was not built,
+because a loop that senses the level's average would carry the density into
+the level and would need about 1 pF of reservoir to be stable at tens of
+nanoamperes.
+
+The first cut had a 59 nA follower of W = 1 um and 0.2 pF at the level.
+It met every block row (35.7, 40.7 and 33.8 dB at 1 MHz), but the level
+recovered for about 0.24 us after each plate edge, and the current into y
+in the hold phase of dc3 still moved three clocks after a step
+(-164.69 nA, -163.74 nA, -163.51 nA against a flat -163.68 nA), so the
+resistance at y could not be read at tt and ss. The follower and its bleed
+were widened to W = 2 um (131 nA to 146 nA) and the reservoir cut to 50 fF,
+after which the hold phase reads at every corner. A W = 4 um L = 4 um
+follower cut the level's ripple by 4.5 dB but gained only 0.6 dB at 1 MHz,
+and its gate capacitance moved the gate line by 2 mV to 4 mV with the
+density. Eight units in series (30 nA) left the gate line unsettled 30 us
+after the supply ramp. The plate was sized for the same-sign charge at
+ff_1v98_85 with low resistance, where the level is lowest and the charge
+needed highest: 137 fF and 180 fF left 1.97 fC and 1.60 fC of same-sign
+charge there, and 230 fF leaves 1.26 fC.
+
+The remaining tail of the plate's recovery, about 0.27 nA in the third
+clock after an edge, biases the resistance at y that the hold phase of dc3
+reads (370 MOhm against 215 MOhm at tt_1v80_27), so the model's leak from
+dc3 is that much smaller. The model's agreement with the transistors is
+still within one count.

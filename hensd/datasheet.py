@@ -449,9 +449,10 @@ class Problems(list):
 class Runs:
     """The run folders, with each values.csv read once."""
 
-    def __init__(self, config, runs):
+    def __init__(self, config, runs, crossing_config=None):
         self.config = config
         self.runs = runs
+        self.crossing_config = crossing_config or config
         self._values = {}
 
     def __getitem__(self, name):
@@ -877,6 +878,8 @@ def core_table(config, runs):
 
 
 def crossing_misses(config, runs):
+    # bench/crossings.toml adds corners and rows of its own to the configuration
+    config = runs.crossing_config
     run = runs["crossings"]
     folders = sorted(path.parent.parent for path in run.folder.glob("*/spec/values.csv"))
     if not folders:
@@ -1434,17 +1437,20 @@ def main(argv=None):
     parser.add_argument("--signoff-run", type=Path,
                         help="folder of a whole signoff run, in place of the corners, model, mc and single runs")
     parser.add_argument("--config", type=Path, default=Path("signoff/hensd.toml"))
+    parser.add_argument("--crossings-config", type=Path, default=Path("bench/crossings.toml"))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--doc", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
 
     try:
         config = load_config(args.config)
+        crossing_config = load_config(args.crossings_config)
         reasons = read_pending(args.pending)
     except MeasurementError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    runs = Runs(config, runs_at(args.runs, args.model, args.signoff, args.spectrum, args.signoff_run))
+    runs = Runs(config, runs_at(args.runs, args.model, args.signoff, args.spectrum, args.signoff_run),
+                crossing_config)
 
     # Each output is written only from complete inputs, and every gap is named.
     failed = []

@@ -117,6 +117,28 @@ def test_missing_whole_signoff_run_names_it(tmp_path, config):
         datasheet.result_of(config.rows["function"], runs)
 
 
+def crossing_run(tmp_path, row):
+    spec = tmp_path / "crossings" / "ff_1v98_85_rc_low" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text(f"row,where,value,unit,netlist\n{row},ff_1v98_85_rc_low,2.5,,schematic\n")
+
+
+def test_crossing_row_of_the_crossing_configuration(tmp_path, config):
+    crossing_run(tmp_path, "extra_row")
+    extra = datasheet.Row(name="extra_row", figure="iref_dac_tran.same_sign_fc", maximum=2)
+    crossing_config = datasheet.Config({**config.rows, "extra_row": extra}, config.corners, config.benches)
+    runs = datasheet.Runs(config, datasheet.runs_at(tmp_path), crossing_config)
+    [(row, where, value)] = datasheet.crossing_misses(config, runs)
+    assert (row.name, where, value) == ("extra_row", "ff_1v98_85_rc_low", 2.5)
+
+
+def test_crossing_row_of_no_configuration_fails(tmp_path, config):
+    crossing_run(tmp_path, "extra_row")
+    runs = datasheet.Runs(config, datasheet.runs_at(tmp_path))
+    with pytest.raises(MeasurementError, match="holds row extra_row, which the configuration lacks"):
+        datasheet.crossing_misses(config, runs)
+
+
 def test_missing_sample_fails(tmp_path, cases, config):
     values = datasheet.read_values(cases / "datasheet" / "mc_values.csv")
     entries = [entry for entry in values["function_mismatch"] if not entry[0].endswith("sample 2")]

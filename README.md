@@ -47,9 +47,12 @@ vcm +/- 0.14 V.
 Two details carry the linearity. When the DAC current enters X, M1 nearly
 cuts off and X rises by about 55 mV, while it falls by only 25 mV when the
 current leaves, so every transition would lose the same charge through R. A
-55 fF MIM capacitor from bit_b to node A lifts A as the current enters X, so
-less charge is lost, and a gate capacitor on the DAC tail, which steps down
-as the current enters X, returns the rest. The retiming flop is clocked by a
+MIM capacitor of about 230 fF from a return plate to node A lifts A as the
+current enters X, so less charge is lost, and a gate capacitor on the DAC
+tail, which steps down as the current enters X, returns the rest. The plate
+swings between vss and a return level of about 0.57 V, which a follower
+sets from a replica branch referred to vss, so supply ripple does not reach
+A through it and the level does not move with the transition density. The retiming flop is clocked by a
 pulse of under 1 ns at the falling clock edge (clk_r, from an and2b_1 and two
 dlygate4sd3_1 cells), so its slave latch is shut for the whole half period
 in which the comparator decides.
@@ -88,7 +91,7 @@ in Magic. The blocks are listed in the following table.
 | bias_gen       | xschem leaf         | ibias diode (vpb line), vgg stack and vnb line, vpc stack, vref leg, vcm replica FVF |
 | input_stage    | xschem leaf         | vin and tap transmission gates, switched tap divider, 400 kOhm input resistor |
 | fvf_integrator | xschem leaf, drawn  | M1, IB, M2 (3 units), M3 with its cascode MC3, M7, 2 pF MIM capacitor |
-| iref_dac       | xschem leaf         | four 0.25 uA pfet_01v8_lvt units, cascode, steering switches, tail capacitor, 55 fF return to node A, dump diode with keep-alive |
+| iref_dac       | xschem leaf         | four 0.25 uA pfet_01v8_lvt units, cascode, steering switches, tail capacitor, 230 fF return to node A from its own quiet level, dump diode with keep-alive |
 | comparator     | xschem leaf         | NMOS StrongARM with reset switches, SR latch of two kit nand2 cells |
 | transfer       | xschem leaf         | degenerated NMOS pair on y1 and vref, tails on vnb2, PMOS mirror of gain 2 into X2 |
 | stage2_bias    | xschem leaf         | vpb2 diode (0.125 uA units), vgg2 replica stack, vnb2 switch, holds for order low |
@@ -130,70 +133,53 @@ clk, test and bit. Its ports are listed in the following table.
 The following table gives the figures at the three corners in the
 first-order mode, with the FVF core extracted from its layout (capacitance
 only) and the other blocks as schematics with estimated wire loads. Noise is
-a .noise estimate of the continuous-time path. The rows of dc3, power at
-tt_1v80_27 and the model's SNDR come from `signoff sim` of those benches on
-2026-12-23 on the design as built, with the vcm replica of section 1 (dc3 at
-tt_1v80_27 from the same netlists before the supply bench was added, which
-changes no circuit). The other rows come from `make corners` on the same
-day, before the vcm replica, which changed bias_gen only. On the design as
-built, the `signoff run` of `.ci/run` on a clean clone (2026-12-23) read
-these worst figures over the corners for the rows of the older runs: range
-deviation 0.0039 and range margin 0.059, overload recovery 22 clocks and 37
-clocks in the second-order mode, test-mode count error 1, FVF phase margin
-76.4 deg and 77.0 deg for stage 2, mirror slope error 0.62 % and bend
-0.15 %, same-sign DAC charge 0.83 fC and glitch 4.9 fC, comparator resolve
-time 26.2 ns, flop slave shut 195.2 ns before the decision, and noise
-79.4 uVrms (.noise estimate). doc/datasheet.rst carries the figures with the
-run of each, and its generated tables are still those of the earlier design.
+a .noise estimate of the continuous-time path. Every figure comes from the
+`signoff run` of `.ci/run` on a clean clone on 2026-12-24, on the design as
+built (DAC return plate on its own level, decks with the KLU solver). That
+run simulates the power bench at tt_1v80_27 alone, where its rows bind.
+doc/datasheet.rst carries the same figures with the run of each.
 
 | Figure                                          | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                 | Bench         |
 |-------------------------------------------------|---------------------|---------------------|---------------------|-----------------------|---------------|
-| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V      | 0.250, 0.496, 0.742 | 0.188, 0.492, 0.797 | 0.301, 0.504, 0.711 |                       | dc3           |
-| Density error against 0.5 + (vin - vcm)/0.4 V   | 0.008               | 0.063               | 0.051               | 0.05 at tt, 0.1       | dc3           |
-| Three-level deviation, 256 clocks               | 0.0000              | 0.0000              | 0.0013              | 0.02                  | dc3           |
-| Model against transistors, largest density difference | 0.0039        | 0.0039              | 0.0039              | 0.01                  | dc3           |
-| Deviation at vcm +/- 0.14 V, 256 clocks         | 0.0013              | 0.0013              | 0.0000              | 0.02                  | range         |
-| Least distance from 0 or 1 at vcm +/- 0.14 V    | 0.141               | 0.059               | 0.207               | at least 0.02         | range         |
+| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V      | 0.242, 0.492, 0.746 | 0.188, 0.488, 0.793 | 0.293, 0.508, 0.711 |                       | dc3           |
+| Density error against 0.5 + (vin - vcm)/0.4 V   | 0.008               | 0.063               | 0.043               | 0.05 at tt, 0.1       | dc3           |
+| Three-level deviation, 256 clocks               | 0.0013              | 0.0013              | 0.0039              | 0.02                  | dc3           |
+| Model against transistors, largest density difference | 0             | 0                   | 0.0039              | 0.01                  | dc3           |
+| Deviation at vcm +/- 0.14 V, 256 clocks         | 0.0000              | 0.0013              | 0.0000              | 0.02                  | range         |
+| Least distance from 0 or 1 at vcm +/- 0.14 V    | 0.148               | 0.059               | 0.203               | at least 0.02         | range         |
 | Input noise, 20 Hz to 10 kHz, .noise estimate   | 68.7 uVrms          | 58.3 uVrms          | 79.4 uVrms          | 40 uVrms              | noise         |
-| Peak SNDR in 10 kHz, model                      | 52.7 dB at -4 dBFS  | 52.9 dB at -5 dBFS  | 51.8 dB at -1.5 dBFS | at least 50 dB       | model         |
-| FVF phase margin, worst of three M2 currents    | 78.1 deg            | 79.1 deg            | 76.4 deg            | 45 deg                | fvf_loop      |
-| FVF crossover over the three M2 currents        | 0.72 to 1.19 MHz    | 0.74 to 1.38 MHz    | 0.68 to 0.86 MHz    |                       | fvf_loop      |
-| Supply power, test logic idle                   | 8.37 uW             | 7.24 uW             | 9.68 uW             | 12 uW at tt           | power         |
-| of which the idle controller                    | 0.39 uW             | 0.29 uW             | 0.74 uW             |                       | power         |
-| Bias-family headroom beyond Vdsat               | 0.18 V              | 0.13 V              | 0.20 V              |                       | power         |
-| Test-mode count of 256, sent on sout            | 191                 | 177                 | 201                 |                       | testmode      |
-| Test-mode count against the model               | 0                   | 0                   | 1                   | 6 counts              | testmode      |
-| Clocks to recover from 1.5 times full scale     | 20                  | 17                  | 21                  | 64                    | overload      |
-| Mirror slope error, full scale, both DAC states | 0.10 %              | 0.19 %              | 0.63 %              | 1.5 %                 | mirror        |
-| Mirror bend, share of the full-scale current    | 0.016 %             | 0.012 %             | 0.14 %              | 1 %                   | mirror        |
-| Same-sign charge per DAC transition             | 0.83 fC             | 0.66 fC             | 0.42 fC             | 2 fC                  | iref_dac_tran |
-| Charge beyond the ideal step, entering X        | 4.9 fC              | 4.8 fC              | 4.8 fC              | 10 fC                 | iref_dac_tran |
+| Peak SNDR in 10 kHz, model                      | 52.8 dB at -4 dBFS  | 53.7 dB at -6 dBFS  | 52.1 dB at -2.5 dBFS | at least 50 dB       | model         |
+| FVF phase margin, worst of three M2 currents    | 80.6 deg            | 80.8 deg            | 80.0 deg            | 45 deg                | fvf_loop      |
+| FVF crossover over the three M2 currents        | 0.61 to 1.04 MHz    | 0.64 to 1.23 MHz    | 0.56 to 0.75 MHz    |                       | fvf_loop      |
+| Supply power, test logic idle                   | 8.79 uW             | not run             | not run             | 12 uW at tt           | power         |
+| of which the idle controller                    | 0.39 uW             | not run             | not run             |                       | power         |
+| Bias-family headroom beyond Vdsat               | 0.18 V              | not run             | not run             |                       | power         |
+| Test-mode count of 256, sent on sout            | 191                 | 177                 | 200                 |                       | testmode      |
+| Test-mode count against the model               | 1                   | 1                   | 0                   | 6 counts              | testmode      |
+| Clocks to recover from 1.5 times full scale     | 20                  | 18                  | 22                  | 64                    | overload      |
+| Mirror slope error, full scale, both DAC states | 0.10 %              | 0.19 %              | 0.62 %              | 1.5 %                 | mirror        |
+| Mirror bend, share of the full-scale current    | 0.016 %             | 0.013 %             | 0.15 %              | 1 %                   | mirror        |
+| Same-sign charge per DAC transition             | 0.39 fC             | 0.13 fC             | 1.02 fC             | 2 fC                  | iref_dac_tran |
+| Charge beyond the ideal step, entering X        | 5.0 fC              | 4.8 fC              | 4.8 fC              | 10 fC                 | iref_dac_tran |
 | bit_q edges away from the falling clock edge    | 0                   | 0                   | 0                   | 0                     | timing        |
 | Flop slave closed before the comparator decides | 195.2 ns            | 195.3 ns            | 195.2 ns            | at least 5 ns         | timing        |
 | Comparator resolve time                         | 6.8 ns              | 26.2 ns             | 3.0 ns              | 100 ns                | comparator_tran |
 
-The second-order rows are listed in the following table. The SNDR, the
-y1 and y2 ranges and the power at tt_1v80_27 come from the runs on the
-design as built. The other rows come from `make corners` before the vcm
-replica, with dc3_order2 from its rerun after the second-order runs were set
-to discard 160 clocks while stage 2's bias settles. On the design as built
-the `signoff run` of `.ci/run` read worst figures of 0.063 for the density
-error, 0.0013 for the deviation and 0.0039 for the model's agreement in this
-mode. The SNDR of the model in this mode holds both stages' block figures
-and each FVF's lag.
+The second-order rows are listed in the following table, from the same run.
+The SNDR of the model in this mode holds both stages' block figures and
+each FVF's lag.
 
 | Figure                                          | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                 | Bench           |
 |-------------------------------------------------|---------------------|---------------------|---------------------|-----------------------|-----------------|
-| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V      | 0.242, 0.488, 0.742 | 0.180, 0.488, 0.785 | 0.285, 0.496, 0.707 |                       | dc3_order2      |
-| Density error against 0.5 + (vin - vcm)/0.4 V   | 0.012               | 0.070               | 0.043               | 0.1                   | dc3_order2      |
-| Three-level deviation, 256 clocks               | 0.0026              | 0.0039              | 0.0000              | 0.02                  | dc3_order2      |
-| Model against transistors, largest density difference | 0             | 0.0039              | 0                   | 0.01                  | dc3_order2      |
-| Peak SNDR in 10 kHz, model                      | 61.6 dB at -5 dBFS  | 61.6 dB at -5 dBFS  | 57.1 dB at -6 dBFS  | at least 60 dB        | model           |
+| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V      | 0.250, 0.492, 0.742 | 0.191, 0.492, 0.793 | 0.293, 0.504, 0.707 |                       | dc3_order2      |
+| Density error against 0.5 + (vin - vcm)/0.4 V   | 0.008               | 0.059               | 0.043               | 0.1                   | dc3_order2      |
+| Three-level deviation, 256 clocks               | 0.0026              | 0.0000              | 0.0026              | 0.02                  | dc3_order2      |
+| Model against transistors, largest density difference | 0.0039        | 0.0039              | 0.0039              | 0.01                  | dc3_order2      |
+| Peak SNDR in 10 kHz, model                      | 62.4 dB at -4 dBFS  | 63.4 dB at -5 dBFS  | 57.6 dB at -5 dBFS  | at least 60 dB        | model           |
 | Largest stable amplitude, model                 | -0.5 dBFS           | -2 dBFS             | 0 dBFS              |                       | model           |
-| y1 - vref and y2 - vref at the peak, model      | +/- 133 mV, +/- 22 mV | +/- 156 mV, +/- 28 mV | +/- 120 mV, +/- 19 mV |                 | model           |
-| Supply power, test logic idle                   | 11.49 uW            | 9.80 uW             | 13.27 uW            | 12 uW at tt           | power           |
-| Clocks to recover from 1.5 times full scale     | 32                  | 29                  | 36                  | 128                   | overload_order2 |
-| Clocks to settle after order rises, falls       | 15, 0               | 17, 0               | 13, 0               | 128                   | mode_change     |
+| Supply power, test logic idle                   | 11.87 uW            | not run             | not run             | 12 uW at tt           | power           |
+| Clocks to recover from 1.5 times full scale     | 33                  | 30                  | 37                  | 128                   | overload_order2 |
+| Clocks to settle after order rises, falls       | 16, 0               | 18, 0               | 13, 0               | 128                   | mode_change     |
 | Stage 2 FVF phase margin, worst of three M2_2 currents | 78.0 deg     | 78.3 deg            | 77.0 deg            | 45 deg                | fvf_loop_order2 |
 | Transfer gm_t at vref, inverting sense          | 1.21 uS             | 1.35 uS             | 1.07 uS             | 0.8 to 2.4 uS         | transfer        |
 | Transfer balance against vref                   | 2.1 mV              | 3.1 mV              | 4.6 mV              | +/- 30 mV             | transfer        |
@@ -201,11 +187,12 @@ and each FVF's lag.
 | X2 margin beyond Vdsat at the extremes of M2_2  | 154 mV              | 142 mV              | 67 mV               | at least 30 mV        | mirror_order2   |
 
 The peak SNDR of the second-order mode misses the project's 60 dB at
-ff_1v98_85. The input noise there (79 uVrms) allows 59.0 dB at the peak's
--6 dBFS, and above it a second harmonic limits the SNDR. It comes from a
-slope of the mirror's integrator current that differs by 0.68 % between the
-two DAC states, not from the transfer's range: in the model an ideal linear
-transfer gave 57.2 dB, and equal mirror slopes gave 61.9 dB at -2.5 dBFS
+ff_1v98_85, with 57.6 dB at -5 dBFS. The input noise there (79 uVrms) allows
+59.0 dB at -6 dBFS and 60.0 dB at -5 dBFS, and above that a second harmonic
+limits the SNDR. It comes from a slope of the mirror's integrator current
+that differs by 0.68 % between the two DAC states, not from the transfer's
+range: in the model, before the return plate moved, an ideal linear
+transfer gave 57.2 dB and equal mirror slopes gave 61.9 dB at -2.5 dBFS
 (doc/failures.rst 1.32). The row stands in signoff/pending.
 
 The limits of the specification are those of signoff/hensd.limits.toml. The
@@ -217,27 +204,30 @@ dlygate4sd3_1 out of its hold repair, whose pfet_01v8_hvt bin leaked
 37.7 nA per cell at ss_1v62_m20 in the kit's model (doc/failures.rst 1.24
 and 1.26).
 
-Over 8 fixed-seed mismatch samples at tt_1v80_27 (`signoff sim` of dc3 with
-8 samples, as `make mc` runs it, on 2026-12-23, on the design as built) the
-density error of dc3 was at most 0.012 against the limit of 0.1, and the
-input offset had a sigma of 2.1 mV. The samples skip the hold phase, so the
-model is compared with the transistors at the corners only. The five-level
-linearity at tt_1v80_27 (`make single`'s benches on the same day) read
-0.0008 against 0.01, with 0 failed checks and 0 unknown outputs in the
-controller's Icarus benches and setup and hold slack of 9.14 ns and
-0.11 ns from the flow.
+Over 8 fixed-seed mismatch samples at tt_1v80_27 (the same clean-clone
+`signoff run`) the density error of dc3 was at most 0.012 against the limit
+of 0.1, and the input offset had a mean of 1.4 mV and a sigma of 2.1 mV. The
+samples skip the hold phase, so the model is compared with the transistors
+at the corners only. The five-level linearity at tt_1v80_27 read 0.0012
+against 0.01, with 0 failed checks and 0 unknown outputs in the
+controller's Icarus benches and setup and hold slack of 9.14 ns and 0.11 ns
+from the flow, in the same run.
 
 Each block's shortest bench was also run at the crossings of the corners
-(the benches of `make crossings`, on 2026-12-23, on the design as built,
-doc/crossings.rst): slow and cold at 1.98 V, fast and hot at 1.62 V, and
-both with the resistor and capacitor corners swapped. Every row held. The
-same-sign DAC charge read 0.52 fC at ff_1v98_85 with low resistance and
-capacitance and 1.10 fC at ss_1v62_m20 with high, and the first of these is
-a row of bench/crossings.toml.
+(`make crossings` on 2026-12-24, on the design as built, doc/crossings.rst):
+slow and cold at 1.98 V, fast and hot at 1.62 V, and both with the resistor
+and capacitor corners swapped. Every row held. The same-sign DAC charge read
+1.28 fC at ff_1v98_85 with low resistance and capacitance, 1.12 fC at
+ff_1v98_85 and 1.62 V, and 0.31 fC at ss_1v62_m20 with high, and the first
+of these is a row of bench/crossings.toml.
+
+The transistor sine runs (`make spectrum` on 2026-12-24, before the return
+plate moved to its own level) read an SNDR of 61.4 dB against the model's
+57.8 dB in the first-order mode and 70.2 dB against 76.7 dB in the
+second-order mode (doc/datasheet.rst section 6.2).
 
 The supply rejection and the sensor bias are listed in the following table,
-from `signoff sim` of the supply, vcm_load and vcm_buffer benches on
-2026-12-23 on the design as built. The supply rejection is the ratio of the
+from the same clean-clone `signoff run`. The supply rejection is the ratio of the
 vin to y and vdd to y transfers with y held at vref, a small-signal figure
 of the continuous-time path. The vcm load is 75 nA drawn from vcm or pushed
 into it, and the density change is read from the integrator's charge
@@ -245,18 +235,21 @@ balance over each 256-clock window.
 
 | Figure                                          | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                 | Bench         |
 |-------------------------------------------------|---------------------|---------------------|---------------------|-----------------------|---------------|
-| Supply rejection, 100 Hz to 10 kHz, bit low, high | 52.2 dB, 52.8 dB  | 44.7 dB, 46.6 dB    | 51.5 dB, 53.4 dB    | at least 40 dB        | supply        |
-| Supply rejection at 1 MHz, bit low, high        | 16.2 dB, 38.5 dB    | 19.2 dB, 43.3 dB    | 13.3 dB, 36.4 dB    | at least 30 dB        | supply        |
+| Supply rejection, 100 Hz to 10 kHz, bit low, high | 54.1 dB, 52.8 dB  | 44.9 dB, 46.6 dB    | 55.1 dB, 53.4 dB    | at least 40 dB        | supply        |
+| Supply rejection at 1 MHz, bit low, high        | 36.0 dB, 37.1 dB    | 42.7 dB, 41.3 dB    | 33.4 dB, 34.8 dB    | at least 30 dB        | supply        |
 | Change of vcm per volt of vdd, 100 Hz           | 0.91 mV/V           | 5.34 mV/V           | 0.54 mV/V           |                       | supply        |
-| Largest density change with 75 nA on vcm        | 0.0020              | 0.0015              | 0.0034              | 0.01                  | vcm_load      |
+| DAC return level                                | 0.571 V             | 0.624 V             | 0.510 V             |                       | return_level  |
+| Return level spread with the bit pattern        | 0.047 mV            | 0.059 mV            | 0.048 mV            | 1 mV                  | return_level  |
+| Largest density change with 75 nA on vcm        | 0.0027              | 0.0018              | 0.0041              | 0.01                  | vcm_load      |
 | vcm shift, sourcing and sinking 75 nA           | -0.47 mV, +0.29 mV  | -0.44 mV, +0.28 mV  | -0.55 mV, +0.32 mV  |                       | vcm_load      |
 | vcm output peaking, 4.7 pF to 22 pF             | 1.16                | 1.21                | 1.14                | 1.3                   | vcm_buffer    |
 
-The supply rejection at 1 MHz misses its row with the bit low, because the
-DAC return capacitor hangs from bit_b, which the flop holds at vdd while the
-bit is low. A plate driven from a level referred to vss met the row but
-its level sagged with the transition density (doc/failures.rst 1.33), so
-the row stands in signoff/pending. A 10 mV tone on vdd through the whole
+The DAC return capacitor no longer hangs from bit_b, which the flop holds at
+vdd while the bit is low and which gave 13 dB to 19 dB at 1 MHz. Its plate
+swings between vss and the return level, which a follower sets from a
+replica branch referred to vss, so the level settles back to the same value
+after every plate edge whatever the transition density (doc/failures.rst
+1.33 and 1.39). A 10 mV tone on vdd through the whole
 modulator at tt_1v80_27 (`make ripple` on 2026-12-23, before the vcm
 replica, 4096 clocks at vcm + 0.05 V) read -79.3 dBFS in band (5625 Hz),
 15.3 uVrms at the input, and -134.8 dBFS 5.6 kHz under the clock frequency.
@@ -445,7 +438,7 @@ The other targets are listed in the following table.
 | `make spectrum`  | a 4096-clock sine on transistors in each loop order at tt_1v80_27 (CORNER and ORDER to change), against the model's bitstream, into build/spectrum |
 | `make single`    | the benches bound at tt_1v80_27 alone (five-level linearity, selftest, flow), into build/single |
 | `make selftest`  | the controller's Icarus benches, then the stock OpenROAD flow into build/flow |
-| `make datasheet` | the tables and plots of doc/datasheet.rst from the runs under build/ |
+| `make datasheet` | the tables and plots of doc/datasheet.rst from the runs under build/ (SIGNOFF_RUN=build/signoff/hensd to take the corner, model, mc and single figures from a whole signoff run) |
 | `make netlists`  | the xschem netlists of the leaf cells |
 
 `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest) and
@@ -459,3 +452,9 @@ signoff/hensd.limits.toml and signoff/core.limits.toml, copies of the
 specification's limits that are never edited here. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
+
+On a clean clone with an empty HOME, `.ci/run` took 3212 s on 8 cores on
+2026-12-24 (the hensd spec check 2854 s, its planted faults 252 s). That is
+over the 30 minutes that CI aims at. The whole-modulator benches cost about
+0.5 s of ngspice a clock each, and no looser simulator setting kept the
+hold-phase figures (doc/failures.rst 1.37 and 1.38).
