@@ -281,11 +281,13 @@ of bias, so from the supply ramp 22 pF takes up to about 90 us to reach its
 level.
 
 A 10 mV tone on vdd through the whole modulator at tt_1v80_27 (``make
-ripple``, 4096 clocks at vcm + 0.05 V, first order) was read in the
-bitstream's spectrum. It was run before the vcm replica was added. The tone
-in band (5625 Hz) read -79.3 dBFS, 15.3 uVrms at the input, and its second
-harmonic -75.3 dBFS. The tone 5.6 kHz under the clock frequency read
--134.8 dBFS, 0.026 uVrms at the input.
+ripple`` on 2026-12-24, 4096 clocks at vcm + 0.05 V, first order) was read
+in the bitstream's spectrum. The tone in band (5625 Hz) read -67.9 dBFS,
+57 uVrms at the input, under the neighbouring floor of -64.9 dBFS. The tone
+5.6 kHz under the clock frequency read -65.9 dBFS, 72 uVrms at the input,
+10.4 dB over its neighbour, so supply ripple near the clock frequency
+aliases into the band. Before the vcm replica and with the plate on bit_b
+the same run read -79.3 dBFS and -134.8 dBFS.
 
 3.6 Mismatch
 ------------

@@ -15,7 +15,8 @@ added R12. The first transistor-level cut was then reviewed from its
 netlists, benches and waveforms, which added R13 to R22 and reopened R10 and
 R11. The built specification and the plan of the second-order mode were
 reviewed next, which added R23 to R32. The built second-order mode and a
-plan for a complementary FVF were reviewed last, which added R33 to R41. The table gives each failing case, its severity, the fix, the run that
+plan for a complementary FVF were reviewed last, which added R33 to R41, and the transistor ripple run on the design as
+built added R42. The table gives each failing case, its severity, the fix, the run that
 covers it and its status. Runs are ``signoff sim`` or ``signoff run`` of
 signoff/hensd.toml, on the schematic netlists for R1 to R12 and with the
 extracted core from R13 on.
@@ -311,8 +312,8 @@ extracted core from R13 on.
        in band and 30 dB at 1 MHz runs at every corner.
      - supply and return_level, every corner (rows supply_rejection_band,
        supply_rejection_1mhz and dac_return_level); make ripple
-     - closed: 36.0, 41.3 and 33.4 dB at 1 MHz at tt, ss and ff; level
-       spread under 0.06 mV
+     - closed for its rows: 36.0, 41.3 and 33.4 dB at 1 MHz at tt, ss and
+       ff, level spread under 0.06 mV; the ripple run is R42
    * - R34
      - make mc, make single and make crossings were last run on an earlier
        design, and the datasheet named tables that its tables file lacked.
@@ -384,3 +385,13 @@ extracted core from R13 on.
        step (doc/failures.rst 1.38).
      - the CI wall time that .ci/run prints
      - open: 3212 s on a clean clone on 2026-12-24, over 30 minutes
+   * - R42
+     - A 10 mV tone on vdd 5.6 kHz under the clock frequency reads
+       -65.9 dBFS in the bitstream (72 uVrms at the input), against
+       -134.8 dBFS before the vcm replica and the return level. The
+       small-signal supply bench does not see this aliasing.
+     - major
+     - Not mended. The shares of the vcm replica and of the return level
+       were not separated.
+     - make ripple at tt_1v80_27 (outside CI)
+     - open

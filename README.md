@@ -249,10 +249,19 @@ vdd while the bit is low and which gave 13 dB to 19 dB at 1 MHz. Its plate
 swings between vss and the return level, which a follower sets from a
 replica branch referred to vss, so the level settles back to the same value
 after every plate edge whatever the transition density (doc/failures.rst
-1.33 and 1.39). A 10 mV tone on vdd through the whole
-modulator at tt_1v80_27 (`make ripple` on 2026-12-23, before the vcm
-replica, 4096 clocks at vcm + 0.05 V) read -79.3 dBFS in band (5625 Hz),
-15.3 uVrms at the input, and -134.8 dBFS 5.6 kHz under the clock frequency.
+1.33 and 1.39).
+
+A 10 mV tone on vdd through the whole modulator at tt_1v80_27 (`make
+ripple` on 2026-12-24, on the design as built, 4096 clocks at vcm + 0.05 V)
+reads worse than the small-signal rows suggest. In band (5625 Hz) the tone
+read -67.9 dBFS, 57 uVrms at the input, which lies under the neighbouring
+floor of -64.9 dBFS and so bounds the tone rather than resolving it. 5.6 kHz
+under the clock frequency it read -65.9 dBFS, 72 uVrms at the input and
+10.4 dB over its neighbour, so supply ripple near the clock now aliases into
+the band. The run of 2026-12-23, before the vcm replica and with the plate
+on bit_b, read -79.3 dBFS and -134.8 dBFS. Both changes lie between the two
+runs, and their shares were not separated. The finding is open
+(doc/design_review.rst R42).
 
 The noise row is not met, and doc/failures.rst (1.7 and 1.14) gives the four
 recorded attempts and the analysis of its floor, and doc/noise/ holds a record
