@@ -596,3 +596,16 @@ clock after an edge, biases the resistance at y that the hold phase of dc3
 reads (370 MOhm against 215 MOhm at tt_1v80_27), so the model's leak from
 dc3 is that much smaller. The model's agreement with the transistors is
 still within one count.
+
+1.40 Supply tone aliased from near the clock
+--------------------------------------------
+
+With the return plate on its own level, the small-signal supply rows are
+met, but the whole-modulator ripple run (make ripple, tt_1v80_27, 4096
+clocks at vcm + 0.05 V) read a 10 mV tone 5.6 kHz under the clock frequency
+at -65.9 dBFS in the band, 72 uVrms at the input and 10.4 dB over its
+neighbouring floor. The run before the vcm replica, with the plate on bit_b,
+read -134.8 dBFS. Both changes lie between the two runs, and which one lets
+the tone alias was not separated. The supply bench cannot see aliasing, so
+this stands as an open review item (doc/design_review.rst R42) with no fix
+yet.
