@@ -15,7 +15,7 @@ FLOW_DIR     := build/flow
 FLOW_NETLIST := $(FLOW_DIR)/results/sky130hd/test_controller/base/6_final.cdl
 FLOW_SOURCES := rtl/test_controller.sv $(wildcard flow/*)
 
-.PHONY: all netlists core typ corners mc model single crossings spectrum ripple selftest selftest-sim selftest-flow \
+.PHONY: all netlists layout core typ corners mc model single crossings spectrum ripple selftest selftest-sim selftest-flow \
         datasheet test pytest signoff pending clean
 
 all: netlists
@@ -34,15 +34,19 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # ---- drawn core ------------------------------------------------------------
 
 LAYOUT  := build/layout/fvf_integrator.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Magic keeps running on a script error unless its input is closed, and an old
 # GDS would then pass for a new one.
-$(LAYOUT): layout/fvf_integrator.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
-	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/$*.magic.log; exit 1; }
+
+# every drawn leaf
+layout: $(LAYOUTS)
 
 core: netlists $(LAYOUT)
 	signoff run signoff/core.toml
@@ -142,9 +146,13 @@ datasheet:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(LAYOUT) $(FLOW_NETLIST)
+# each drawn leaf has a configuration of its own beside the core's
+LEAF_CONFIGS := $(filter-out $(CONFIG) signoff/core.toml %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlists $(LAYOUTS) $(FLOW_NETLIST)
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+	for config in $(LEAF_CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "pending rows (signoff/pending):"
