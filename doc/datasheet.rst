@@ -232,8 +232,8 @@ crosses a density of 1/2.
 
 The benches of the second-order mode print the figures of the following
 table. dc3_order2 is dc3 with order high. The mode_change bench raises order
-after its first window and lowers it after its second, at vcm + 50 mV, and
-counts the clocks until the density over 32 clocks is within 0.05 of its
+64 clocks after the clock starts and lowers it 256 clocks later, at
+vcm + 50 mV, and counts the clocks until the density over 32 clocks is within 0.05 of its
 settled value. The transfer, mirror_order2 and fvf_loop_order2 benches run
 the transfer and stage 2 alone.
 

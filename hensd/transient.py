@@ -48,10 +48,10 @@ OVERLOAD_LEVELS = [1.5 * FULL_SCALE, 0.0, 0.0, -1.5 * FULL_SCALE, 0.0, 0.0]
 RECOVERY_WINDOW = 32
 RECOVERY_BAND   = 0.05
 
-# Mode change at vcm + 50 mV: first order for a window, second order for
-# one, first order again. The density settled after each change is counted
-# from 128 clocks after it to the end of its window.
-MODE_CHANGE_PLAN   = WindowPlan(discard_first=64, discard_later=0, counted=256, levels=3)
+# Mode change at vcm + 50 mV: order rises after the first-order loop's
+# settling clocks and falls a window later. The density settled after each
+# change is counted from 128 clocks after it to the end of its window.
+MODE_CHANGE_PLAN   = WindowPlan(discard_first=64, discard_later=0, counted=256, levels=2)
 MODE_CHANGE_V      = 0.05
 MODE_SETTLED_AFTER = 128
 
@@ -515,9 +515,9 @@ def settling_clocks(bits, start, settled_from, stop, window=RECOVERY_WINDOW, ban
 
 
 def mode_change():
-    # order rises after the first window and falls after the second
+    # order rises as the first window begins and falls as the second does
     plan = MODE_CHANGE_PLAN
-    flips = (plan.discard_first + plan.counted, plan.discard_first + 2 * plan.counted)
+    flips = (plan.discard_first, plan.discard_first + plan.counted)
     _, bits, _ = run_plan([MODE_CHANGE_V] * plan.levels, plan, flips=flips)
     results = []
     for label, start in zip(("rise", "fall"), flips):
