@@ -156,12 +156,13 @@ proc series {xs w l y_base} {
     }
 }
 
-# a dummy strip with both heads tied down a metal2 line to the substrate tap
-proc dummy {x l y_base y_tap} {
+# a dummy strip with both heads tied by a metal2 line to the substrate taps
+proc dummy {x l y_base y_tap y_top_tap} {
     via via1 $x [head $y_base $l 0]
     via via1 $x [head $y_base $l 1]
     via via1 $x $y_tap
-    vline metal2 $x $y_tap [head $y_base $l 1] 0.4
+    via via1 $x $y_top_tap
+    vline metal2 $x $y_tap $y_top_tap 0.4
 }
 
 # ----------------------------------------------------------------------------
@@ -183,10 +184,13 @@ set y_p       [expr {$y_tb_high + 1.0 + $pass_p_w / 2.0 + 0.32}]
 set y_ntap    [expr {$y_p + $pass_p_w / 2.0 + 1.3}]
 set y_inner   [expr {$y_ntap + 2.0}]
 set y_res     [expr {$y_inner + 1.6}]
+set y_rin     [expr {$y_res + $rt_l / $rt_series - $rin_l}]
+set y_top_tap [expr {$y_res + $rt_l / $rt_series + 5.6}]
 set y_pin     [expr {$y_ptap - 1.5}]
 
 # ----------------------------------------------------------------------------
-# divider legs and input resistor, each one row with dummy strips
+# divider legs and input resistor, each one row with dummy strips, ending
+# level at the top; the input resistor reaches down beside the pass gates
 # ----------------------------------------------------------------------------
 
 set rt_pitch  [expr {$rt_w + $strip_gap}]
@@ -194,9 +198,9 @@ set rin_pitch [expr {$rin_w + $strip_gap}]
 set rt_mid    [expr {($rt_count + 1) * $rt_pitch / 2.0}]
 set rt_xs     [strips RT $rt_w $rt_seg_l [expr {$rt_count + 2}] $rt_mid $y_res]
 set rin_mid   [expr {[lindex $rt_xs end] + $array_gap + ($rin_units + 1) * $rin_pitch / 2.0}]
-set rin_xs    [strips RIN $rin_w $rin_l [expr {$rin_units + 2}] $rin_mid $y_res]
+set rin_xs    [strips RIN $rin_w $rin_l [expr {$rin_units + 2}] $rin_mid $y_rin]
 series $rt_xs  $rt_w  $rt_seg_l $y_res
-series $rin_xs $rin_w $rin_l    $y_res
+series $rin_xs $rin_w $rin_l    $y_rin
 
 # Each leg is cut into segments in series, which LVS merges. The tap is the
 # joint of the two middle strips.
@@ -206,6 +210,7 @@ set x_tap        [expr {([lindex $rt_xs [expr {$rt_count / 2}]] + [lindex $rt_xs
 set x_inner_res  [lindex $rin_xs 1]
 set x_out        [lindex $rin_xs $rin_units]
 set y_head       [head $y_res 0 0]
+set y_rin_head   [head $y_rin 0 0]
 
 # ----------------------------------------------------------------------------
 # switches, inverter and pass gates
@@ -310,8 +315,8 @@ vline metal2 $x_inner -0.2 $y_inner 0.4
 via via2 $x_inner $y_inner
 hline metal3 $x_inner $x_inner_res $y_inner 0.6
 via via2 $x_inner_res $y_inner
-vline metal2 $x_inner_res $y_inner $y_head 0.4
-via via1 $x_inner_res $y_head
+vline metal2 $x_inner_res $y_inner $y_rin_head 0.4
+via via1 $x_inner_res $y_rin_head
 
 # ----------------------------------------------------------------------------
 # well, substrate and dummies
@@ -322,12 +327,13 @@ set well_x2 [expr {$x_vin + 1.0}]
 rect nwell $well_x1 [expr {$p_pad_pass - 0.5}] $well_x2 [expr {$y_ntap + 0.9}]
 tap n [expr {$well_x1 + 0.4}] [expr {$well_x2 - 0.4}] $y_ntap
 tap p $x_left $x_right $y_ptap
+tap p $x_left $x_right $y_top_tap
 
 foreach x [list [lindex $rt_xs 0] [lindex $rt_xs end]] {
-    dummy $x $rt_seg_l $y_res $y_ptap
+    dummy $x $rt_seg_l $y_res $y_ptap $y_top_tap
 }
 foreach x [list [lindex $rin_xs 0] [lindex $rin_xs end]] {
-    dummy $x $rin_l $y_res $y_ptap
+    dummy $x $rin_l $y_rin $y_ptap $y_top_tap
 }
 
 # ----------------------------------------------------------------------------
@@ -335,13 +341,13 @@ foreach x [list [lindex $rin_xs 0] [lindex $rin_xs end]] {
 # ----------------------------------------------------------------------------
 
 # x stays on the last strip's own head, away from the gate lines.
-rect metal1 [expr {$x_out - 0.3}] [expr {$y_head - 0.3}] [expr {$x_out + 0.3}] [expr {$y_head + 0.3}]
+rect metal1 [expr {$x_out - 0.3}] [expr {$y_rin_head - 0.3}] [expr {$x_out + 0.3}] [expr {$y_rin_head + 0.3}]
 
 pin vdd  metal1 [expr {$well_x1 + 1.0}] $y_ntap 1
 pin vss  metal1 [expr {$x_left + 1.0}]  $y_ptap 2
 pin vin  metal2 $x_vin [expr {$y_pin + 0.2}]    3
 pin test metal3 [expr {$x_left + 0.3}]  $y_test 4
-pin x    metal1 $x_out $y_head                  5
+pin x    metal1 $x_out $y_rin_head              5
 
 # inner nets named for probes
 pin inner  metal2 $x_inner [expr {$y_inner - 1.0}]
