@@ -21,8 +21,9 @@ csensor vin         vss     2p
 * summing node
 * ------------------------------------------------------------------------------
 
-* X is held at the FVF's level by a source behind 500 Ohm, about the FVF's
-* own impedance at X, with the capacitance that the DAC, M1 and M2 put there.
+* X is held at 0.5 V, within 70 mV of the FVF's level at every corner, by a
+* source behind 500 Ohm and 50 fF, which stand for the FVF's closed-loop
+* impedance at X and the devices on that node.
 vx      x_drive     vss     0.5
 rx      x_drive     x       500
 cx      x           vss     50f

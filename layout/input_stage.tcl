@@ -184,14 +184,16 @@ set y_p       [expr {$y_tb_high + 1.0 + $pass_p_w / 2.0 + 0.32}]
 set y_ntap    [expr {$y_p + $pass_p_w / 2.0 + 1.3}]
 set y_inner   [expr {$y_ntap + 2.0}]
 set y_res     [expr {$y_inner + 1.6}]
-set y_rin     [expr {$y_res + $rt_l / $rt_series - $rin_l}]
-set y_top_tap [expr {$y_res + $rt_l / $rt_series + 5.6}]
+set y_rin     [expr {$y_res + $rt_seg_l - $rin_l}]
+set y_top_tap [expr {$y_res + $rt_seg_l + 5.6}]
 set y_pin     [expr {$y_ptap - 1.5}]
 
 # ----------------------------------------------------------------------------
-# divider legs and input resistor, each one row with dummy strips, ending
-# level at the top; the input resistor reaches down beside the pass gates
+# divider legs and input resistor
 # ----------------------------------------------------------------------------
+
+# Each is one row with a dummy strip at each end. The rows end level at the
+# top, and the longer input resistor reaches down beside the pass gates.
 
 set rt_pitch  [expr {$rt_w + $strip_gap}]
 set rin_pitch [expr {$rin_w + $strip_gap}]
@@ -344,7 +346,7 @@ foreach x [list [lindex $rin_xs 0] [lindex $rin_xs end]] {
 rect metal1 [expr {$x_out - 0.3}] [expr {$y_rin_head - 0.3}] [expr {$x_out + 0.3}] [expr {$y_rin_head + 0.3}]
 
 pin vdd  metal1 [expr {$well_x1 + 1.0}] $y_ntap 1
-pin vss  metal1 [expr {$x_left + 1.0}]  $y_ptap 2
+pin vss  metal1 [expr {$x_left + 2.0}]  $y_ptap 2
 pin vin  metal2 $x_vin [expr {$y_pin + 0.2}]    3
 pin test metal3 [expr {$x_left + 0.3}]  $y_test 4
 pin x    metal1 $x_out $y_rin_head              5
