@@ -4,7 +4,8 @@ iref_dac leaf testbench
 * ------------------------------------------------------------------------------
 
 * The charge is a microamp integrated over several microseconds, so reltol is
-* tightened to keep its error well under 0.1 fC.
+* tightened to keep its error well under 0.1 fC. gmin is lowered so that the
+* current left at x in the dump state reads the devices, not gmin.
 .option num_threads=1 reltol=1e-5 gmin=1e-15
 .param  period = 390.625n
 
@@ -153,7 +154,6 @@ if failed > 0
 end
 
 let i_feed_ua = feed*1e6
-let i_dump_na = dump*1e9
 let x_v = x_level
 let a_v = a_level
 let run1_from_dump = same_sign[0]
@@ -165,7 +165,6 @@ let run16_from_x = same_sign[5]
 let same_sign_fc = vecmax(same_sign)
 let same_sign_low_fc = vecmin(same_sign)
 echo "i_feed_ua = $&i_feed_ua"
-echo "i_dump_na = $&i_dump_na"
 echo "x_v = $&x_v"
 echo "a_v = $&a_v"
 echo "same_sign_fc_run1_from_dump = $&run1_from_dump"
