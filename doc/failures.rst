@@ -609,3 +609,46 @@ read -134.8 dBFS. Both changes lie between the two runs, and which one lets
 the tone alias was not separated. The supply bench cannot see aliasing, so
 this stands as an open review item (doc/design_review.rst R42) with no fix
 yet.
+
+1.41 CI wall time against the clocks that the rows need
+-------------------------------------------------------
+
+A dc3 run of 166 clocks at tt_1v80_27 (64 settling and 100 counted, no
+hold phase) took 82 s, and 55 s on a scratch copy without the idle stage 2,
+at the same 35,400 accepted time points and 180,800 Newton iterations. The
+idle stage 2 thus costs a third of every first-order run by its device count
+alone. Of the 204 accepted points a clock, 52 fall within 4 ns after the
+rising clock edge and 70 within 4 ns after the falling edge, where the gates,
+the flop and the StrongARM switch one after another, and 78 are set by the
+5 ns step limit. The following settings were tried on the same run.
+
+==============================  ===========  =========================================================
+Setting                         Time         Finding
+==============================  ===========  =========================================================
+Gear integration                +10 %        24 % more time points
+itl4 = 40                       none         the same points and iterations, so no step is rejected
+                                             for want of Newton convergence
+xmu = 0.45                      -4 %         not taken, for the gain
+tanh clock edge, same rise      -10 %        16 % fewer points without the pulse's breakpoints; not
+time                                         taken, because every bitstream moves for a tenth
+1 ns clock edge                 -8 %         not taken, for the same reason
+==============================  ===========  =========================================================
+
+The mode_change bench ran a first-order window of 256 clocks before order
+rose, which no figure read. Order now rises after the 64 settling clocks,
+the rise settles in 15 clocks at tt_1v80_27 (16 before), and the run took
+327 s.
+
+The rest is set by the clocks that the rows need. In one CI run the locked
+rows need 15,950 clocks (dc3 at three corners with its hold phase 3,666, the
+eight mismatch samples 7,184, linearity 2,754, test mode 1,992 and power 356)
+and the project's rows 19,250 (vcm_load 7,878, dc3_order2 3,954, range
+2,694, overload_order2 1,638, overload 1,350 and mode_change 1,734). At the
+0.58 s a clock that eight parallel runs reached in the CI run of 8c5e346,
+the locked rows alone take 9,250 s of CPU, about 1,160 s on 8 cores, and the
+project's rows 11,160 s more, about 1,400 s. Setup, the block benches and
+the planted faults add about 400 s. Thirty minutes would leave the project's
+rows about 1,200 s of CPU, a tenth of what their windows need at three
+corners. Moving those rows to make targets or to fewer corners would drop
+them from CI, so neither was done, and the CI time stays open in
+signoff/pending.
