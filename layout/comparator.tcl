@@ -232,8 +232,9 @@ proc place_channel {spec y_row direction} {
     return $placed
 }
 
-# Tracks that a stub at x takes for net: every track of a full-width net, so
-# that none is left floating, or else the nearest that clears its gap.
+# Tracks that a stub at x takes for net: every track of a full-width net
+# (tail has two, which would otherwise float), or else the nearest that clears
+# its gap. The vss tracks meet at the edge columns, so the nearest will do.
 proc track_at {channel net x y_from} {
     set all {}
     set best {}
@@ -245,14 +246,16 @@ proc track_at {channel net x y_from} {
         }
     }
     if {$best eq ""} { error "no track for $net at x = $x" }
-    if {$net eq [partner $net]} { return $all }
+    if {$net eq [partner $net] && $net ne "vss"} { return $all }
     return $best
 }
 
 # stub from y_from to the farthest of its tracks, with a via on each
 proc stub_to {x y_from ys} {
-    set far [lindex [lsort -real -command {apply {{a b} {upvar y_from f
-        expr {abs($a - $f) < abs($b - $f) ? -1 : 1}}}} $ys] end]
+    set far [lindex $ys 0]
+    foreach y $ys {
+        if {abs($y - $y_from) > abs($far - $y_from)} { set far $y }
+    }
     stub $x $y_from $far
     foreach y $ys { via1 $x $y }
 }
