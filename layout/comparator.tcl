@@ -274,16 +274,16 @@ addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 # ----------------------------------------------------------------------------
 
 # rows and channels from the bottom up
-set half_w   [expr {$finger_w / 2.0}]
-set input_y  0.0
+set half_w        [expr {$finger_w / 2.0}]
+set input_y       0.0
 set bottom_tracks [place_channel $channel_bottom [expr {$input_y - $half_w}] -1]
-set vss_y    [expr {[lindex $bottom_tracks end-1] - $rail_gap}]
-set input_tracks [place_channel $channel_input [expr {$input_y + $half_w + 0.39}] 1]
-set latch_y  [expr {[lindex $input_tracks end-1] + $track_first + $half_w}]
-set gate_tracks [place_channel $channel_gate [expr {$latch_y + $half_w + 0.39}] 1]
-set pmos_y   [expr {[lindex $gate_tracks end-1] + $track_first + $half_w + 0.435}]
-set top_tracks [place_channel $channel_top [expr {$pmos_y + $half_w}] 1]
-set vdd_y    [expr {[lindex $top_tracks end-1] + $rail_gap}]
+set vss_y         [expr {[lindex $bottom_tracks end-1] - $rail_gap}]
+set input_tracks  [place_channel $channel_input [expr {$input_y + $half_w + 0.39}] 1]
+set latch_y       [expr {[lindex $input_tracks end-1] + $track_first + $half_w}]
+set gate_tracks   [place_channel $channel_gate [expr {$latch_y + $half_w + 0.39}] 1]
+set pmos_y        [expr {[lindex $gate_tracks end-1] + $track_first + $half_w + 0.435}]
+set top_tracks    [place_channel $channel_top [expr {$pmos_y + $half_w}] 1]
+set vdd_y         [expr {[lindex $top_tracks end-1] + $rail_gap}]
 
 set rows [list \
     [mirror_row $row_input $centre_input $diff_gap] $input_y  1 $bottom_tracks $input_tracks vss $vss_y \
@@ -317,12 +317,14 @@ set sr_y     [expr {$rail_y + 2.0}]
 set left_x   [expr {-$tap_w / 2.0 - $cell_w}]
 
 # getcell puts the corner of the cell's own box at the box given
-foreach {cell x orient} [list \
-        sky130_fd_sc_hd__nand2_1       $left_x                   v \
-        sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {-$tap_w / 2.0}]    v \
-        sky130_fd_sc_hd__nand2_1       [expr {$tap_w / 2.0}]     180] {
+foreach {cell name x orient} [list \
+        sky130_fd_sc_hd__nand2_1       x1   $left_x                  v \
+        sky130_fd_sc_hd__tapvpwrvgnd_1 tap  [expr {-$tap_w / 2.0}]   v \
+        sky130_fd_sc_hd__nand2_1       x2   [expr {$tap_w / 2.0}]    180] {
     box values ${x}um ${rail_y}um ${x}um ${rail_y}um
     getcell $cell $orient
+    identify $name
+    select clear
 }
 
 # pin x in the unflipped nand2_1: B, Y, A
