@@ -250,6 +250,14 @@ proc track_at {channel net x y_from} {
     return $best
 }
 
+# Each track runs only as far out as its outermost via, which keeps the
+# drain and latch nodes light.
+proc reach {x y} {
+    global reach
+    set key [format %.3f $y]
+    if {![info exists reach($key)] || abs($x) > $reach($key)} { set reach($key) [expr {abs($x)}] }
+}
+
 # stub from y_from to the farthest of its tracks, with a via on each
 proc stub_to {x y_from ys} {
     set far [lindex $ys 0]
@@ -257,7 +265,10 @@ proc stub_to {x y_from ys} {
         if {abs($y - $y_from) > abs($far - $y_from)} { set far $y }
     }
     stub $x $y_from $far
-    foreach y $ys { via1 $x $y }
+    foreach y $ys {
+        via1 $x $y
+        reach $x $y
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -396,22 +407,8 @@ foreach {row y side terminals gates supply rail} $rows {
 }
 
 # ----------------------------------------------------------------------------
-# tracks and twists
+# twists
 # ----------------------------------------------------------------------------
-
-# vss tracks run on to the edge columns
-foreach channel [list $bottom_tracks $input_tracks $gate_tracks $top_tracks] {
-    foreach {net y gap} $channel {
-        if {$net eq "vss"} {
-            track $y -$column_x $column_x
-        } elseif {$gap == 0} {
-            track $y -$row_end $row_end
-        } else {
-            track $y -$row_end -$gap
-            track $y $gap $row_end
-        }
-    }
-}
 
 # A twist joins the left half of the outer-gap track (net a) to the right half
 # of the inner-gap track, and the left half of the inner-gap track (net b) to
@@ -424,15 +421,17 @@ foreach {name outer_index inner_index upper} $twists {
     foreach net [list $a [partner $a]] sign {1 -1} {
         set start [expr {-$sign * $twist_outer}]
         set end   [expr {$sign * $twist_inner}]
+        reach $start $y1
+        reach $end $y2
         if {$net eq $upper} {
             via2 $start $y1
             via2 $end $y2
             wire metal3 $start $y1 $end $y1
             wire metal3 $end $y1 $end $y2
         } else {
-            foreach {px_ py_} [list $start $y1 $end $y2] {
-                via2 $px_ $py_
-                via3 $px_ $py_
+            foreach {point_x point_y} [list $start $y1 $end $y2] {
+                via2 $point_x $point_y
+                via3 $point_x $point_y
             }
             wire metal4 $start $y1 $end $y1
             wire metal4 $end $y1 $end $y2
@@ -457,9 +456,37 @@ foreach {net x} [list set_n $riser_set drain_p $riser_drain clk $riser_clk] {
     set ys [lsort -real $ys]
     foreach sign {-1 1} {
         foreach y $ys {
-            if {$y != $sr_y} { via2 [expr {$sign * $x}] $y }
+            if {$y != $sr_y} {
+                via2 [expr {$sign * $x}] $y
+                reach $x $y
+            }
         }
         wire metal3 [expr {$sign * $x}] [lindex $ys 0] [expr {$sign * $x}] [lindex $ys end]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# tracks
+# ----------------------------------------------------------------------------
+
+# vss tracks run on to the edge columns; every other track ends 0.3 um past
+# its outermost via, and one with no via would float.
+foreach channel [list $bottom_tracks $input_tracks $gate_tracks $top_tracks] {
+    foreach {net y gap} $channel {
+        set key [format %.3f $y]
+        if {$net eq "vss"} {
+            track $y -$column_x $column_x
+            continue
+        }
+        if {![info exists reach($key)]} { error "track of $net at y = $y has no via" }
+        set end [expr {$reach($key) + 0.3}]
+        set track_end($net,$key) $end
+        if {$gap == 0} {
+            track $y -$end $end
+        } else {
+            track $y -$end -$gap
+            track $y $gap $end
+        }
     }
 }
 
@@ -503,14 +530,16 @@ rect nwell -$well_x [expr {$pmos_y - $half_w - 0.75}] $well_x $rail_y
 # ports
 # ----------------------------------------------------------------------------
 
-set clk_y [lindex $input_tracks [expr {[lsearch -exact $input_tracks clk] + 1}]]
-set inp_y [lindex $input_tracks [expr {[lsearch -exact $input_tracks inp] + 1}]]
+set clk_y   [lindex $input_tracks [expr {[lsearch -exact $input_tracks clk] + 1}]]
+set inp_y   [lindex $input_tracks [expr {[lsearch -exact $input_tracks inp] + 1}]]
+set clk_end $track_end(clk,[format %.3f $clk_y])
+set inp_end $track_end(inp,[format %.3f $inp_y])
 
 pin vdd  metal1 [expr {-$row_end + 0.5}] $vdd_y        1
 pin vss  metal1 [expr {-$block_x + 0.5}] $vss_y        2
-pin clk  metal2 [expr {-$row_end + 0.2}] $clk_y        3
-pin inp  metal2 [expr {-$row_end + 0.2}] $inp_y        4
-pin inn  metal2 [expr {$row_end - 0.2}]  $inp_y        5
+pin clk  metal2 [expr {-$clk_end + 0.2}] $clk_y        3
+pin inp  metal2 [expr {-$inp_end + 0.2}] $inp_y        4
+pin inn  metal2 [expr {$inp_end - 0.2}]  $inp_y        5
 pin q    metal2 0 $q_y                                 6
 pin qb   metal2 0 $qb_y                                7
 
