@@ -80,23 +80,20 @@ set centre_pmos  3.0
 set outer  $twist_outer
 set inner  $twist_inner
 set split  $split_gap
-set channel_bottom [list tail 0  drain_p $outer  drain_n $inner  drain_p $outer  tail 0]
-set channel_input  [list vss 0  inp $outer  inn $inner  inp $outer  vss 0  clk 0  vss 0 \
-                         drain_p $outer  drain_n $inner  drain_p $outer  vss 0 \
+set channel_bottom [list vss 0  inp $outer  inn $inner  inp $outer  vss 0  clk 0]
+set channel_shared [list tail 0  vss 0  drain_p $outer  drain_n $inner  drain_p $outer  vss 0 \
                          set_n $outer  reset_n $inner  set_n $outer  vss 0]
 set channel_gate   [list vss 0  reset_n $outer  set_n $inner  reset_n $outer  vss 0  clk 0]
 set channel_top    [list vss 0  set_n $outer  reset_n $inner  set_n $outer  vss 0  drain_p $split]
 
 # twists: channel, track indices (outer, inner), net that takes metal3
 set twists {
-    channel_bottom  1  2  drain_p
-    channel_bottom  3  2  drain_n
-    channel_input   1  2  inp
-    channel_input   3  2  inn
-    channel_input   7  8  drain_p
-    channel_input   9  8  drain_n
-    channel_input  11 12  set_n
-    channel_input  13 12  reset_n
+    channel_bottom  1  2  inp
+    channel_bottom  3  2  inn
+    channel_shared  2  3  drain_p
+    channel_shared  4  3  drain_n
+    channel_shared  6  7  set_n
+    channel_shared  8  7  reset_n
     channel_gate    1  2  reset_n
     channel_gate    3  2  set_n
     channel_top     1  2  set_n
@@ -143,36 +140,39 @@ proc track {y x1 x2} {
     rect metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
 }
 
-# Devices are placed by the centre of their diffusion. The generator centres
-# its bounding box instead, which reaches further out on the gate contact's
-# side, so the centre is found from the far end: the poly end cap of an NMOS,
-# and the well edge of a PMOS.
-proc mos {device name x y w l} {
+# gate contact pad of the generator's devices, from the diffusion edge (um)
+proc gate_pad {device} {
+    expr {[string match n* $device] ? {0.16 0.39} : {0.205 0.435}}
+}
+
+# Devices are placed by the centre of their diffusion, with the gate contact
+# up (side 1) or down (side -1). The generator centres its bounding box
+# instead, which reaches further out on the gate contact's side, so the centre
+# is found from the far end: the poly end cap of an NMOS, the well edge of a
+# PMOS.
+proc mos {device name x y w l side} {
     box values 0 0 1um 1um
     set scale [expr {[lindex [box values] 2] * 1.0}]
     box values 0 0 0 0
-    if {[string match n* $device]} {
-        magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf 1 guard 0 topc 1 botc 0
-        set below [expr {$w / 2.0 + 0.13}]
-    } else {
-        magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf 1 guard 0 topc 0 botc 1
-        set below [expr {-$w / 2.0 - 0.31}]
-    }
+    set far_end [expr {[string match n* $device] ? 0.13 : 0.31}]
+    magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf 1 guard 0 \
+        topc [expr {$side > 0}] botc [expr {$side < 0}]
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set width  [expr {($x2 - $x1) / $scale}]
     set height [expr {($y2 - $y1) / $scale}]
-    if {$below < 0} { set below [expr {$height + $below}] }
+    set below  [expr {$side > 0 ? $w / 2.0 + $far_end : $height - $w / 2.0 - $far_end}]
     move to [expr {$x - $width / 2.0}]um [expr {$y - $below}]um
     select clear
 }
 
 # Source, drain and gate of a dummy are joined over its gate contact.
-proc tie_dummy {x y w l side} {
+proc tie_dummy {device x y w l side} {
+    lassign [gate_pad $device] pad_near pad_far
     set inner [expr {$l / 2.0 + 0.03}]
     set outer [expr {$l / 2.0 + 0.26}]
-    set far   [expr {$side * ($w / 2.0 + ($side > 0 ? 0.39 : 0.435))}]
-    set near  [expr {$side * ($w / 2.0 + ($side > 0 ? 0.16 : 0.205))}]
+    set far   [expr {$side * ($w / 2.0 + $pad_far)}]
+    set near  [expr {$side * ($w / 2.0 + $pad_near)}]
     rect metal1 [expr {$x - $outer}] [expr {$y + min(0, $far)}] [expr {$x - $inner}] [expr {$y + max(0, $far)}]
     rect metal1 [expr {$x + $inner}] [expr {$y + min(0, $far)}] [expr {$x + $outer}] [expr {$y + max(0, $far)}]
     rect metal1 [expr {$x - $outer}] [expr {$y + min($near, $far)}] [expr {$x + $outer}] [expr {$y + max($near, $far)}]
@@ -258,6 +258,19 @@ proc reach {x y} {
     if {![info exists reach($key)] || abs($x) > $reach($key)} { set reach($key) [expr {abs($x)}] }
 }
 
+# Stubs from the rows above and below can land on one track side by side;
+# their via pads are then joined on metal1, as they are one net.
+proc join_pads {x y} {
+    global pads
+    set key [format %.3f $y]
+    foreach other [expr {[info exists pads($key)] ? $pads($key) : {}}] {
+        if {$other * $x > 0 && abs($other - $x) > 0 && abs($other - $x) < 0.6} {
+            rect metal1 [expr {min($x, $other)}] [expr {$y - 0.16}] [expr {max($x, $other)}] [expr {$y + 0.16}]
+        }
+    }
+    lappend pads($key) $x
+}
+
 # stub from y_from to the farthest of its tracks, with a via on each
 proc stub_to {x y_from ys} {
     set far [lindex $ys 0]
@@ -268,6 +281,7 @@ proc stub_to {x y_from ys} {
     foreach y $ys {
         via1 $x $y
         reach $x $y
+        join_pads $x $y
     }
 }
 
@@ -287,19 +301,21 @@ addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 # rows and channels from the bottom up
 set half_w        [expr {$finger_w / 2.0}]
 set input_y       0.0
-set bottom_tracks [place_channel $channel_bottom [expr {$input_y - $half_w}] -1]
+set bottom_tracks [place_channel $channel_bottom [expr {$input_y - $half_w - 0.39}] -1]
 set vss_y         [expr {[lindex $bottom_tracks end-1] - $rail_gap}]
-set input_tracks  [place_channel $channel_input [expr {$input_y + $half_w + 0.39}] 1]
-set latch_y       [expr {[lindex $input_tracks end-1] + $track_first + $half_w}]
+set shared_tracks [place_channel $channel_shared [expr {$input_y + $half_w}] 1]
+set latch_y       [expr {[lindex $shared_tracks end-1] + $track_first + $half_w}]
 set gate_tracks   [place_channel $channel_gate [expr {$latch_y + $half_w + 0.39}] 1]
 set pmos_y        [expr {[lindex $gate_tracks end-1] + $track_first + $half_w + 0.435}]
 set top_tracks    [place_channel $channel_top [expr {$pmos_y + $half_w}] 1]
 set vdd_y         [expr {[lindex $top_tracks end-1] + $rail_gap}]
 
+# The input row has its gates down and the latch row its gates up, so the
+# drains of M1 and M2 meet the sources of M4 and M5 on one group of tracks.
 set rows [list \
-    [mirror_row $row_input $centre_input $diff_gap] $input_y  1 $bottom_tracks $input_tracks vss $vss_y \
-    [mirror_row $row_latch $centre_latch $diff_gap] $latch_y  1 $input_tracks  $gate_tracks  vss {} \
-    [mirror_row $row_pmos  $centre_pmos  $diff_gap] $pmos_y  -1 $top_tracks    $gate_tracks  vdd $vdd_y]
+    [mirror_row $row_input $centre_input $diff_gap] $input_y -1 $shared_tracks $bottom_tracks vss {} \
+    [mirror_row $row_latch $centre_latch $diff_gap] $latch_y  1 $shared_tracks $gate_tracks   vss {} \
+    [mirror_row $row_pmos  $centre_pmos  $diff_gap] $pmos_y  -1 $top_tracks    $gate_tracks   vdd $vdd_y]
 
 set row_end 0
 foreach {row y side terminals gates supply rail} $rows {
@@ -380,11 +396,11 @@ foreach {name sign} {x1 -1 x2 1} {
 # to a supply track where its row has no rail of its own.
 foreach {row y side terminals gates supply rail} $rows {
     foreach {name device w l x left right gate} $row {
-        mos $device $name $x $y $w $l
+        mos $device $name $x $y $w $l $side
         set offset [expr {$l / 2.0 + 0.145}]
         set edge   [expr {$y - $side * $w / 2.0}]
         if {$gate eq "-"} {
-            tie_dummy $x $y $w $l $side
+            tie_dummy $device $x $y $w $l $side
             set sx [expr {$x + ($x < 0 ? -$offset : $offset)}]
             if {$rail ne ""} {
                 stub $sx $edge $rail
@@ -395,13 +411,13 @@ foreach {row y side terminals gates supply rail} $rows {
         }
         foreach net [list $left $right] sign {-1 1} {
             set sx [expr {$x + $sign * $offset}]
-            if {$net eq $supply} {
+            if {$net eq $supply && $rail ne ""} {
                 stub $sx $edge $rail
             } else {
                 stub_to $sx $edge [track_at $terminals $net $sx $edge]
             }
         }
-        set pad [expr {$y + $side * ($w / 2.0 + ($side > 0 ? 0.275 : 0.32))}]
+        set pad [expr {$y + $side * ($w / 2.0 + [tcl::mathop::+ {*}[gate_pad $device]] / 2.0)}]
         stub_to $x $pad [track_at $gates $gate $x $pad]
     }
 }
@@ -447,7 +463,7 @@ foreach {name outer_index inner_index upper} $twists {
 # and reset_n run on up to the jog to pin B of their nand2.
 foreach {net x} [list set_n $riser_set drain_p $riser_drain clk $riser_clk] {
     set ys {}
-    foreach channel [list $bottom_tracks $input_tracks $gate_tracks $top_tracks] {
+    foreach channel [list $bottom_tracks $shared_tracks $gate_tracks $top_tracks] {
         foreach {left y gap} $channel {
             if {$left eq $net} { lappend ys $y }
         }
@@ -471,7 +487,7 @@ foreach {net x} [list set_n $riser_set drain_p $riser_drain clk $riser_clk] {
 
 # vss tracks run on to the edge columns; every other track ends 0.3 um past
 # its outermost via, and one with no via would float.
-foreach channel [list $bottom_tracks $input_tracks $gate_tracks $top_tracks] {
+foreach channel [list $bottom_tracks $shared_tracks $gate_tracks $top_tracks] {
     foreach {net y gap} $channel {
         set key [format %.3f $y]
         if {$net eq "vss"} {
@@ -506,9 +522,10 @@ foreach sign {-1 1} {
 }
 
 # The latch row is more than 15 um from the bottom tap (LU.2), so a second
-# substrate tap runs under the vss track below the drain tracks. It stays on
-# local interconnect across the stubs and comes up to metal only at its ends.
-set tap_y [lindex $input_tracks [expr {3 * 6 + 1}]]
+# substrate tap runs under the vss track between the drain and latch tracks.
+# It stays on local interconnect across the stubs and comes up to metal only
+# at its ends.
+set tap_y [lindex $shared_tracks [expr {3 * 5 + 1}]]
 rect psubdiff -$block_x [expr {$tap_y - 0.3}] $block_x [expr {$tap_y + 0.3}]
 rect psc      [expr {-$block_x + 0.2}] [expr {$tap_y - 0.085}] [expr {$block_x - 0.2}] [expr {$tap_y + 0.085}]
 rect locali   [expr {-$block_x + 0.1}] [expr {$tap_y - 0.15}] [expr {$block_x - 0.1}] [expr {$tap_y + 0.15}]
@@ -530,8 +547,8 @@ rect nwell -$well_x [expr {$pmos_y - $half_w - 0.75}] $well_x $rail_y
 # ports
 # ----------------------------------------------------------------------------
 
-set clk_y   [lindex $input_tracks [expr {[lsearch -exact $input_tracks clk] + 1}]]
-set inp_y   [lindex $input_tracks [expr {[lsearch -exact $input_tracks inp] + 1}]]
+set clk_y   [lindex $bottom_tracks [expr {[lsearch -exact $bottom_tracks clk] + 1}]]
+set inp_y   [lindex $bottom_tracks [expr {[lsearch -exact $bottom_tracks inp] + 1}]]
 set clk_end $track_end(clk,[format %.3f $clk_y])
 set inp_end $track_end(inp,[format %.3f $inp_y])
 
