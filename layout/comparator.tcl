@@ -25,9 +25,9 @@ set out          build/layout
 # ----------------------------------------------------------------------------
 
 # The layout is an exact mirror image about x = 0 in which every net of the
-# p side maps onto its n-side partner. A latch node was measured to move the
-# trip point by 7 mV for each fF of imbalance, and a drain node by 14 mV, so
-# no other scheme kept the extracted offset under the 1 mV decisions.
+# p side maps onto its n-side partner. On an earlier extraction 1 fF of
+# imbalance moved the trip point by 7 mV on a latch node and by 14 mV on a
+# drain node, against decisions at 1 mV.
 array set partner {
     inp inn  inn inp  drain_p drain_n  drain_n drain_p
     set_n reset_n  reset_n set_n  q qb  qb q
@@ -73,10 +73,11 @@ set centre_pmos  3.0
 
 # Metal2 tracks, listed outward from the row where the channel starts: net on
 # the left half, and the gap at x = 0 (0 for a net that is its own partner,
-# which runs full width). The right half carries the partner. The two nets of a pair cross at x = 0 in
-# twists, one on metal3 and the other on metal4. Each pair takes three tracks
-# between two alike neighbours, with a twist on either side of the middle one
-# and the metal3 net swapped between them, so both nets see the same layers.
+# which runs full width). The right half carries the partner. The two nets of
+# a pair cross at x = 0 in twists, one on metal3 and the other on metal4. Each
+# pair takes three tracks between two alike neighbours, with a twist on either
+# side of the middle one and the metal3 net swapped between them, so both nets
+# see the same layers.
 set outer  $twist_outer
 set inner  $twist_inner
 set split  $split_gap
@@ -361,7 +362,7 @@ set pin_a 1.1075
 foreach {name sign} {x1 -1 x2 1} {
     set base [expr {$sign * ($tap_w / 2.0 + $cell_w)}]
     foreach pin {b o a} {
-        set px($name,$pin) [expr {$base - $sign * [set pin_$pin]}]
+        set pin_x($name,$pin) [expr {$base - $sign * [set pin_$pin]}]
     }
 }
 
@@ -370,21 +371,21 @@ foreach {name sign} {x1 -1 x2 1} {
 # qb are mirror images and load set_n and reset_n alike.
 foreach {net from to y} [list q x1,o x2,a $q_y qb x2,o x1,a $qb_y] {
     foreach end [list $from $to] {
-        mcon $px($end) $pin_y
-        stub $px($end) $pin_y [expr {$q_y - 0.16}]
-        via1 $px($end) $y
+        mcon $pin_x($end) $pin_y
+        stub $pin_x($end) $pin_y [expr {$q_y - 0.16}]
+        via1 $pin_x($end) $y
     }
-    track $y [expr {min($px($from), $px($to)) - 0.16}] [expr {max($px($from), $px($to)) + 0.16}]
+    track $y [expr {min($pin_x($from), $pin_x($to)) - 0.16}] [expr {max($pin_x($from), $pin_x($to)) + 0.16}]
 }
 
 # set_n and reset_n reach pin B from above, by a stacked via from their risers
 foreach {name sign} {x1 -1 x2 1} {
-    mcon $px($name,b) $pin_y
-    stub $px($name,b) $pin_y $sr_y
-    via1 $px($name,b) $sr_y
-    via2 $px($name,b) $sr_y
-    rect metal3 [expr {min($px($name,b), $sign * $riser_set) - 0.2}] [expr {$sr_y - 0.2}] \
-                [expr {max($px($name,b), $sign * $riser_set) + 0.2}] [expr {$sr_y + 0.2}]
+    mcon $pin_x($name,b) $pin_y
+    stub $pin_x($name,b) $pin_y $sr_y
+    via1 $pin_x($name,b) $sr_y
+    via2 $pin_x($name,b) $sr_y
+    rect metal3 [expr {min($pin_x($name,b), $sign * $riser_set) - 0.2}] [expr {$sr_y - 0.2}] \
+                [expr {max($pin_x($name,b), $sign * $riser_set) + 0.2}] [expr {$sr_y + 0.2}]
 }
 
 # ----------------------------------------------------------------------------
