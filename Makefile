@@ -53,7 +53,7 @@ core: netlists $(LAYOUT)
 
 # ---- benches ---------------------------------------------------------------
 
-typ: netlists $(LAYOUT)
+typ: netlists $(LAYOUTS)
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 0
 
 BENCHES := dc3 range overload timing noise fvf_loop mirror supply return_level power testmode comparator_tran iref_dac_tran input_stage_dc \
@@ -62,22 +62,22 @@ comma   := ,
 empty   :=
 space   := $(empty) $(empty)
 
-corners: netlists $(LAYOUT) $(FLOW_NETLIST)
+corners: netlists $(LAYOUTS) $(FLOW_NETLIST)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(CORNER))) \
 	  --samples 0 -j 6 --out build/corners/all
 
 # Benches bound at typical alone: five-level linearity, the controller's
 # Icarus benches and its flow.
-single: netlists $(LAYOUT)
+single: netlists $(LAYOUTS)
 	signoff sim $(CONFIG) linearity selftest flow --corner tt_1v80_27 --samples 0 -j 3 \
 	  --out build/single
 
 # The model's parameters come from the block benches at the same corner.
-model: netlists $(LAYOUT)
+model: netlists $(LAYOUTS)
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(strip $(CORNER))) \
 	  --samples 0 -j 3 --out build/model
 
-mc: netlists $(LAYOUT)
+mc: netlists $(LAYOUTS)
 	signoff sim $(CONFIG) dc3 --corner tt_1v80_27 --samples 8 -j 6 --out build/mc
 
 # Each block's shortest bench once at each crossing of the corners, outside
@@ -87,7 +87,7 @@ CROSSING_BENCHES := comparator_tran iref_dac_tran input_stage_dc mirror fvf_loop
 CROSSING_RUN     := signoff sim --samples 0 -j 2
 
 # The four crossings run side by side; a bench that fails shows in the table.
-crossings: netlists $(LAYOUT)
+crossings: netlists $(LAYOUTS)
 	rm -rf build/crossings
 	$(CROSSING_RUN) $(CONFIG) $(CROSSING_BENCHES) --corner ss_1v62_m20 --at vdd=1.98 \
 	  --out build/crossings/ss_1v62_m20_at_1v98 > /dev/null & \
@@ -106,13 +106,13 @@ crossings: netlists $(LAYOUT)
 ORDER           ?= 1 2
 SPECTRUM_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt_1v80_27)
 
-spectrum: netlists $(LAYOUT)
+spectrum: netlists $(LAYOUTS)
 	signoff sim bench/spectrum.toml $(ORDER:%=spectrum_order%) \
 	  --corner $(subst $(space),$(comma),$(strip $(SPECTRUM_CORNER))) --samples 0 -j 2 --out build/spectrum
 
 # A 10 mV tone on vdd through the whole modulator at tt_1v80_27, in band and
 # 5.6 kHz under the clock frequency, outside CI.
-ripple: netlists $(LAYOUT)
+ripple: netlists $(LAYOUTS)
 	signoff sim bench/ripple.toml ripple_band ripple_clock --corner tt_1v80_27 --samples 0 -j 2 \
 	  --out build/ripple
 

@@ -573,6 +573,41 @@ configuration (signoff/core.toml) are listed in the following table.
    The drawn fvf_integrator core, plotted in KLayout by
    layout/plot_layout.py from build/layout/fvf_integrator.gds.
 
+The input stage, the DAC and the comparator are drawn too, each by its own
+script in layout/ and with its own configuration of kind analog. The input
+stage and the DAC are simulated from their extracted layouts in every
+whole-modulator bench. The comparator is not yet, because its wiring raises
+its power from 0.12 uW to 0.40 uW at tt_1v80_27, which would put the
+second-order supply power at 12.68 uW. The results of their configurations
+are listed in the following table. Every block had zero DRC errors and an
+LVS match.
+
+==============  ==========  ===========  ===========================  ======================  ========
+Block           Area (um2)  Wiring (fF)  Row on the block alone       tt / ss / ff            Limit
+==============  ==========  ===========  ===========================  ======================  ========
+input_stage     8154        78.1         leaf_input_flatness (%)      0.046 / 0.262 / 0.020   1 max
+iref_dac        3950        353          leaf_same_sign (fC)          3.14 / 2.99 / 3.13      3.4 max
+comparator      582         75.9         comparator_leaf_decisions    0 / 0 / 0               0 max
+==============  ==========  ===========  ===========================  ======================  ========
+
+.. figure:: plots/input_stage_layout.png
+   :width: 600px
+
+   The drawn input stage. The divider legs and the input resistor each form
+   one row of strips with a dummy strip at each end.
+
+.. figure:: plots/iref_dac_layout.png
+   :width: 600px
+
+   The drawn DAC, with the DAC units and the vpb strings in two stacks with
+   dummies and the three MIMs in a column on the left.
+
+.. figure:: plots/comparator_layout.png
+   :width: 400px
+
+   The drawn comparator, mirrored about its middle line, with the kit's
+   nand2 cells of the SR latch.
+
 10 Unmet rows
 =============
 

@@ -15,8 +15,9 @@ added R12. The first transistor-level cut was then reviewed from its
 netlists, benches and waveforms, which added R13 to R22 and reopened R10 and
 R11. The built specification and the plan of the second-order mode were
 reviewed next, which added R23 to R32. The built second-order mode and a
-plan for a complementary FVF were reviewed last, which added R33 to R41, and the transistor ripple run on the design as
-built added R42. The table gives each failing case, its severity, the fix, the run that
+plan for a complementary FVF were reviewed next, which added R33 to R41, and the transistor ripple run on the design as
+built added R42. The drawn input stage, DAC and comparator added R43 and
+R44. The table gives each failing case, its severity, the fix, the run that
 covers it and its status. Runs are ``signoff sim`` or ``signoff run`` of
 signoff/hensd.toml, on the schematic netlists for R1 to R12 and with the
 extracted core from R13 on.
@@ -394,4 +395,23 @@ extracted core from R13 on.
      - Not mended. The shares of the vcm replica and of the return level
        were not separated.
      - make ripple at tt_1v80_27 (outside CI)
+     - open
+   * - R43
+     - The input resistor's units are W = 1 um, which is not one of the
+       kit's characterised res_high_po widths. The drawn strips pass DRC and
+       LVS, but the model is not fitted at that width.
+     - minor
+     - Not mended. The fix is W = 1.41 um with L scaled to keep 400 kOhm,
+       after which every row is rerun (doc/failures.rst 1.42).
+     - input_stage_leaf and input_stage_dc at every corner
+     - open
+   * - R44
+     - The drawn comparator's wiring raises its power from 0.12 uW to
+       0.40 uW at tt_1v80_27, and with both comparators drawn the
+       second-order supply power reads 12.68 uW against its row of 12 uW.
+     - major
+     - The comparator stays a schematic in signoff/hensd.toml until a
+       shorter mirrored layout and a gated clock for comparator 1 in the
+       second-order mode are in (doc/failures.rst 1.45).
+     - power at tt_1v80_27 with the comparator's layout listed
      - open

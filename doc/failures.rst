@@ -652,3 +652,65 @@ rows about 1,200 s of CPU, a tenth of what their windows need at three
 corners. Moving those rows to make targets or to fewer corners would drop
 them from CI, so neither was done, and the CI time stays open in
 signoff/pending.
+
+1.42 Input stage layout
+-----------------------
+
+The first DRC run of layout/input_stage.tcl failed where a via on the kit
+generator's gate pad of a short pass gate came 0.055 um from the source and
+drain metal (met1.2), and where unused gate pads stayed under the least
+metal1 area (met1.6). Every gate pad is now lengthened 0.5 um away from the
+channel with its via at the end. A 0.45 um extension left a 0.135 um notch
+against the wider PMOS pad, and the longer devices (L 0.5 um and 1 um) need
+a 0.4 um wide extension for the same reason. A gate contacted on one side
+only made the generator shift the device inside its cell, so both gate
+contacts are kept and the sources leave sideways to metal1 rails.
+
+The input resistor's units are W = 1 um in the schematic, which is not one
+of the kit's characterised res_high_po widths (0.35, 0.69, 1.41, 2.85 and
+5.73 um). The strips are drawn with the 1.41 um generator at 1 um, pass both
+DRC decks and extract as the schematic's W = 1 um, L = 152.7 um, but the
+model has not been fitted at that width (doc/design_review.rst R43).
+
+1.43 DAC tail wiring
+--------------------
+
+In the first cut of layout/iref_dac.tcl the tail node ran along the shared
+metal3 channel with 12 um drops, and the bit_b drop ran beside the drop of
+MSD's tail. That put 8.7 fF of wiring on tail, 0.95 fF of it to bit_b, and
+the leaf bench's same-sign charge read 4.16 fC at tt_1v80_27 against
+2.57 fC on the schematic. tail now has a short metal3 line of its own 2.6 um
+above the device row and bit_b runs under the row, which leaves 4.9 fF on
+tail and 3.14 fC. Moving that line to metal4 gained nothing, because most of
+the remaining capacitance sits at MCT's gate contacts. The MIMs on
+level_gate and level first stood 1.0 um apart, which broke capm.2b and
+capm.11, and now stand 1.6 um apart.
+
+1.44 Comparator offset from its wiring
+--------------------------------------
+
+The first comparator layout (ABBA pairs, one full-width track a net) read an
+offset of +2.1 mV on its extracted netlist and 6 wrong decisions of 16 at
++/-1 mV at tt_1v80_27. A clk track ran next to the inn side (1.75 fF), and
+the drain and latch nodes differed by 0.7 fF and 0.3 fF. A trip-point ramp
+on the extracted netlist gave 14 mV of offset per fF on a drain node and
+7.5 mV per fF on a latch node. The layout is now an exact mirror about its
+middle line: each pair of nets crosses that line at two twists, one net on
+metal3 and the other on metal4, with the layers swapped between the twists,
+in a 3 um gap shielded by vss. The remaining imbalance is under 0.01 fF and
+the offset within +/-0.1 mV.
+
+1.45 Comparator wiring power
+----------------------------
+
+The mirrored comparator carries 10.7 fF of wiring on each drain node and
+14.6 fF on each latch node, against about 2 fF of gates. On its extracted
+netlist the comparator_tran bench read 0.40 uW at tt_1v80_27 against
+0.12 uW on the schematic, and a resolve time of 72.7 ns at ss_1v62_m20
+against 26.2 ns. With both comparators drawn, the power bench read 9.21 uW
+in the first order and 12.68 uW in the second at tt_1v80_27, over the
+second-order power row of 12 uW. The drawn comparator therefore has its own
+configuration (signoff/comparator.toml), but signoff/hensd.toml still
+simulates its schematic. The planned fix is a mirrored layout with shorter
+tracks, and comparator 1's clock gated while order is high, where its
+decision is not used.

@@ -411,17 +411,46 @@ extracted core is in section 3.
 M3 and M7 cost three times their share because of the 3:1 mirror, and the
 thermal parts alone exceed the 40 uVrms of the specification at every corner.
 
-## 7 Drawn core
+## 7 Drawn blocks
 
-The core is about 3500 um2 (signoff's fvf_integrator.area_um2). The M2 and M3
-units form one common-centroid column with a dummy at each end and a
-substrate tap across the middle, M1 and MC3 sit beside it, IB and M7 form one
-matched PMOS row with dummies, and the two MIM units are stacked to the right.
-`make core` draws it and runs `signoff run signoff/core.toml`, which found no
-DRC error in KLayout's or Magic's rules, an LVS match, and a phase margin of
-75.1 deg to 79.7 deg over the three corners and M2 currents on the core alone (core_loop, extracted).
+Four leaves are drawn, each by a short Magic script in layout/ (`make layout`
+draws them all), and each has a configuration of kind analog in signoff/ with
+DRC, LVS and one row on that block alone. The FVF core, the input stage and
+the DAC take their layout keys in signoff/hensd.toml, so every whole-modulator
+bench simulates their extracted netlists (capacitance only). The drawn
+comparator is not listed there yet, because its wiring puts the second-order
+supply power over its row (doc/failures.rst 1.45). bias_gen, stage2_bias,
+transfer, dac2 and order_switches are not drawn, and stand in signoff/pending.
+
+The drawn blocks are listed in the following table. Areas, wiring and rows
+come from the `signoff run` of each configuration.
+
+| Block          | Area (um2) | Wiring (fF) | Matching                                                      | Row on the block alone                         | tt / ss / ff          | Limit      |
+|----------------|-----------:|------------:|---------------------------------------------------------------|------------------------------------------------|-----------------------|------------|
+| fvf_integrator | 3500       | see core    | M2 and M3 in one common-centroid column with dummies          | core_phase_margin (deg)                        | 75.1 to 79.7          | 45 min     |
+| input_stage    | 8154       | 78.1        | input resistor and divider legs each in one array with dummy strips | leaf_input_flatness (%)                  | 0.046 / 0.262 / 0.020 | 1 max      |
+| iref_dac       | 3950       | 353         | four DAC units in one stack with dummies, the vpb strings beside them | leaf_same_sign (fC)                      | 3.14 / 2.99 / 3.13    | 3.4 max    |
+| comparator     | 582        | 75.9        | input and latch pairs interleaved, mirrored wiring with twists | comparator_leaf_decisions                      | 0 / 0 / 0             | 0 max      |
+
+Every block reads zero DRC errors in KLayout's deck and Magic's full rules
+and an LVS match. The leaf same-sign row reads the charge into a held
+summing node, which includes the 2.4 fC to 2.6 fC that the tail capacitor
+returns by design, so its limit is the schematic's figure plus the 0.8 fC
+that the whole modulator's dac_same_sign row can absorb. The planted layout
+faults are a drain of the core's M7 on a_drive and a drain of the DAC unit
+MU4 on vdd, and LVS catches both.
+
+With the drawn DAC and input stage in the whole modulator, dac_same_sign
+rose from 0.39 fC to 0.85 fC at tt_1v80_27 and dac_glitch from 5.0 fC to
+6.1 fC, and the second-order supply power from 11.87 uW to 11.91 uW.
 
 ![fvf_integrator layout](doc/plots/fvf_integrator.png)
+
+![input_stage layout](doc/plots/input_stage_layout.png)
+
+![iref_dac layout](doc/plots/iref_dac_layout.png)
+
+![comparator layout](doc/plots/comparator_layout.png)
 
 ## 8 Use
 
@@ -431,7 +460,7 @@ scripts under $FLOW_HOME) and the kit under $PDK_ROOT come with the machine.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make typ`  | netlists the schematics, draws the core and runs the whole modulator at tt_1v80_27 with DC inputs, printing the ones densities |
+| `make typ`  | netlists the schematics, draws the leaves and runs the whole modulator at tt_1v80_27 with DC inputs, printing the ones densities |
 | `make test` | pytest of the measurement code, then `signoff run` on every configuration in signoff/, then the pending list |
 
 The other targets are listed in the following table.
@@ -441,6 +470,7 @@ The other targets are listed in the following table.
 | `make corners`   | every bench at each corner (CORNER=NAME for one), into build/corners |
 | `make mc`        | dc3 over 8 fixed-seed mismatch samples at tt_1v80_27, into build/mc |
 | `make core`      | the Magic layout of fvf_integrator, DRC, LVS and the extracted core bench |
+| `make layout`    | the Magic layouts of every drawn leaf, into build/layout |
 | `make crossings` | each block's shortest bench at the crossings of the corners, into doc/crossings.rst |
 | `make model`     | the block benches and the model's SNDR sweep at each corner (CORNER=NAME for one), into build/model |
 | `make ripple`    | a 10 mV tone on vdd through the whole modulator at tt_1v80_27, in band and 5.6 kHz under the clock, into build/ripple |
