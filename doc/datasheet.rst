@@ -287,7 +287,10 @@ in the bitstream's spectrum. The tone in band (5625 Hz) read -67.9 dBFS,
 5.6 kHz under the clock frequency read -65.9 dBFS, 72 uVrms at the input,
 10.4 dB over its neighbour, so supply ripple near the clock frequency
 aliases into the band. Before the vcm replica and with the plate on bit_b
-the same run read -79.3 dBFS and -134.8 dBFS.
+the same run read -79.3 dBFS and -134.8 dBFS. The same deck without the
+tone reads -79.9 dBFS at that bin, and an equivalent run whose time steps
+differ read -80.8 dBFS with the tone, so the aliased level depends by 15 dB
+on the bit pattern near a density of 5/8.
 
 3.6 Mismatch
 ------------

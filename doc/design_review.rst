@@ -392,8 +392,11 @@ extracted core from R13 on.
        -134.8 dBFS before the vcm replica and the return level. The
        small-signal supply bench does not see this aliasing.
      - major
-     - Not mended. The shares of the vcm replica and of the return level
-       were not separated.
+     - Not mended. The same deck without the tone reads -79.9 dBFS, and an
+       equivalent run with other time steps read -80.8 dBFS with the tone,
+       so the level moves by 15 dB with the bit pattern near a density of
+       5/8 and the shares of the vcm replica and the return level are not
+       separated (doc/failures.rst 1.40).
      - make ripple at tt_1v80_27 (outside CI)
      - open
    * - R43

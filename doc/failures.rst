@@ -610,6 +610,20 @@ the tone alias was not separated. The supply bench cannot see aliasing, so
 this stands as an open review item (doc/design_review.rst R42) with no fix
 yet.
 
+The run was repeated on 2026-12-24 with four copies of the same deck at
+tt_1v80_27. Rerun through make ripple's configuration, the tone read
+-65.9 dBFS again, and -79.9 dBFS with no tone on vdd, so that deck shows
+14 dB of aliasing. A copy that differed only in a bench parameter outside the
+run (the settling clocks between levels, which moves the breakpoints of an
+unused load source and so the time steps) read -80.8 dBFS with the tone,
+at its neighbouring floor of -80.0 dBFS. On that copy a vcm held by a quiet
+source read -83.0 dBFS and the return level's follower fed from a quiet
+supply -81.6 dBFS. The tone's level thus moves by 15 dB with the time steps
+of an equivalent run. The density of 0.620, next to the pattern of 5/8,
+makes the in-band spectrum depend on the exact bit pattern, so one run at
+one level cannot rank the two paths. Runs at a level away from such a
+pattern, or several runs with different tone phases, are needed.
+
 1.41 CI wall time against the clocks that the rows need
 -------------------------------------------------------
 

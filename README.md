@@ -260,8 +260,11 @@ under the clock frequency it read -65.9 dBFS, 72 uVrms at the input and
 10.4 dB over its neighbour, so supply ripple near the clock now aliases into
 the band. The run of 2026-12-23, before the vcm replica and with the plate
 on bit_b, read -79.3 dBFS and -134.8 dBFS. Both changes lie between the two
-runs, and their shares were not separated. The finding is open
-(doc/design_review.rst R42).
+runs. The same deck without the tone reads -79.9 dBFS at that bin, but an
+equivalent run whose time steps differ read -80.8 dBFS with the tone, so the
+aliased level moves by 15 dB with the bit pattern near a density of 5/8, and
+the shares of the two changes are not separated. The finding is open
+(doc/design_review.rst R42, doc/failures.rst 1.40).
 
 The noise row is not met, and doc/failures.rst (1.7 and 1.14) gives the four
 recorded attempts and the analysis of its floor, and doc/noise/ holds a record
