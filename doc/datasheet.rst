@@ -171,11 +171,11 @@ as listed.
    :end-before: .. end of table conditions
 
 The figures come from the runs listed in the following table. The column Run
-of the characteristics tables names them. A figure is marked extracted core
-where the FVF integrator was simulated from its extracted layout
-(capacitance only) and the other blocks from their schematics, schematic
-where the bench simulated schematics only, and model where it comes from
-the discrete-time model of section 6.
+of the characteristics tables names them. A figure marked extracted names
+the blocks that the bench simulated from their extracted layouts
+(capacitance only), with the other blocks from their schematics. A figure
+is marked schematic where the bench simulated schematics only, and model
+where it comes from the discrete-time model of section 6.
 
 =========  ==================================  ===================================================
 Run        Command                             Contents
@@ -254,8 +254,9 @@ The vcm_buffer bench reads the peaking of the vcm output impedance against
 that of its load capacitance alone. The return_level bench reads the DAC's
 return level just before each plate edge, with the plate idle, after
 alternating bits and after runs of four. The figures of these benches, from
-the ``signoff run`` of a clean clone on 2026-12-24 (FVF core extracted, the
-other blocks schematics), are listed in the following table.
+the ``signoff run`` of a clean clone of 1c3172a on 2026-12-24 (FVF core,
+input stage and DAC extracted, the other blocks schematics), are listed in
+the following table.
 
 ===============================================  ============  ============  ============  ==========
 Figure                                           tt_1v80_27    ss_1v62_m20   ff_1v98_85    Limit
@@ -438,9 +439,10 @@ tt_1v80_27, and the model runs the same input from the transistor run's
 state, with the loop parameters read in the same run. ngspice's devices
 are silent in transient, so the model runs without its input noise here.
 Both bitstreams are windowed and measured as in section 6.1. The results,
-from ``make spectrum`` on 2026-12-24 with the decks as they stand but before
-the DAC's return plate moved to a level of its own, are listed in the
-following table.
+from ``make spectrum`` on 2026-12-24 with the drawn input stage and DAC,
+are listed in the following table. Without input noise a first-order
+loop's in-band spectrum is set by its idle tones, which the two bitstreams
+do not share, and the 9.3 dB gap of the first-order run was not analysed.
 
 .. include:: datasheet_tables.rst
    :start-after: .. start of table sine
@@ -582,7 +584,8 @@ stage and the DAC are simulated from their extracted layouts in every
 whole-modulator bench. The comparator is not yet, because its wiring raises
 its power from 0.12 uW to 0.40 uW at tt_1v80_27, which would put the
 second-order supply power at 12.68 uW. The results of their configurations
-are listed in the following table. Every block had zero DRC errors and an
+in the clean-clone ``.ci/run`` of 1c3172a, on the extracted layouts, are
+listed in the following table. Every block had zero DRC errors and an
 LVS match.
 
 ==============  ==========  ===========  ===========================  ======================  ========

@@ -385,7 +385,8 @@ extracted core from R13 on.
        hold-phase figures against a reference at reltol = 1e-5 and a 1 ns
        step (doc/failures.rst 1.38).
      - the CI wall time that .ci/run prints
-     - open: 3212 s on a clean clone on 2026-12-24, over 30 minutes
+     - open: 3317 s on a clean clone of 1c3172a on 2026-12-24, over 30
+       minutes after three recorded attempts (doc/failures.rst 1.41)
    * - R42
      - A 10 mV tone on vdd 5.6 kHz under the clock frequency reads
        -65.9 dBFS in the bitstream (72 uVrms at the input), against

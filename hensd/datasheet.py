@@ -32,6 +32,9 @@ from .waveform import printed_values, read_wrdata
 GENERATOR     = "python3 -m hensd.datasheet"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 EXTRACTED     = "fvf_integrator, extracted by Magic"
+EXTRACTED_ANY = re.compile(r"^\* (\w+), extracted by Magic$", re.MULTILINE)
+DRAWN_NAMES   = {"fvf_integrator": "core", "input_stage": "input stage", "iref_dac": "DAC",
+                 "comparator": "comparator"}
 CORE_PREFIX   = "fvf."
 FRAME_BITS    = 9
 
@@ -181,6 +184,14 @@ PLOT_DPI  = 100
 PLOT_RC   = {"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 1.0,
              "legend.fontsize": 7, "legend.frameon": False}
 PNG_META  = {"Software": None}
+
+
+def netlist_label(cells):
+    """What a run simulated: the blocks taken from their layouts, or schematic."""
+    drawn = [name for name in DRAWN_NAMES if name in EXTRACTED_ANY.findall(cells)]
+    others = [name for name in EXTRACTED_ANY.findall(cells) if name not in DRAWN_NAMES]
+    names = [DRAWN_NAMES[name] for name in drawn] + others
+    return "extracted " + ", ".join(names) if names else "schematic"
 
 
 # ----------------------------------------------------------------------------
@@ -477,7 +488,7 @@ class Runs:
         if bench in NETLIST_OF_BENCH:
             return NETLIST_OF_BENCH[bench]
         cells = run.need(bench, corner, "cells.spice")
-        return "extracted core" if EXTRACTED in cells.read_text() else "schematic"
+        return netlist_label(cells.read_text())
 
     def source(self, name, bench, corners):
         """Run and netlist of a plot, for its title."""

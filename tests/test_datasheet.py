@@ -600,3 +600,19 @@ def test_core_groups_by_role():
 def test_core_roles_misfit_fails(change, message):
     with pytest.raises(MeasurementError, match=message):
         datasheet.core_roles(CORE.replace(*change))
+
+
+# ---- netlist labels ----------------------------------------------------------
+
+def test_netlist_label_names_every_drawn_block_in_a_fixed_order():
+    core = "* fvf_integrator, extracted by Magic\n"
+    dac = "* iref_dac, extracted by Magic\n"
+    stage = "* input_stage, extracted by Magic\n"
+    assert datasheet.netlist_label("* cells\n" + core) == "extracted core"
+    assert datasheet.netlist_label(stage + core + dac) == "extracted core, input stage, DAC"
+    assert datasheet.netlist_label(dac + core + stage) == "extracted core, input stage, DAC"
+
+
+def test_netlist_label_of_schematics_and_of_an_unknown_block():
+    assert datasheet.netlist_label("* cells\n* fvf_integrator\n") == "schematic"
+    assert datasheet.netlist_label("* transfer, extracted by Magic\n") == "extracted transfer"

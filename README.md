@@ -131,36 +131,36 @@ clk, test and bit. Its ports are listed in the following table.
 ## 3 Results
 
 The following table gives the figures at the three corners in the
-first-order mode, with the FVF core extracted from its layout (capacitance
-only) and the other blocks as schematics with estimated wire loads. Noise is
-a .noise estimate of the continuous-time path. Every figure comes from the
-`signoff run` of `.ci/run` on a clean clone on 2026-12-24, on the design as
-built (DAC return plate on its own level, decks with the KLU solver). That
-run simulates the power bench at tt_1v80_27 alone, where its rows bind.
+first-order mode, with the FVF core, the input stage and the DAC extracted
+from their layouts (capacitance only) and the other blocks as schematics
+with estimated wire loads. Noise is a .noise estimate of the continuous-time
+path. Every figure comes from the `signoff run` of `.ci/run` on a clean
+clone of 1c3172a on 2026-12-24. That run simulates the power bench at
+tt_1v80_27 alone, where its rows bind.
 doc/datasheet.rst carries the same figures with the run of each.
 
 | Figure                                          | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                 | Bench         |
 |-------------------------------------------------|---------------------|---------------------|---------------------|-----------------------|---------------|
-| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V      | 0.242, 0.492, 0.746 | 0.188, 0.488, 0.793 | 0.293, 0.508, 0.711 |                       | dc3           |
-| Density error against 0.5 + (vin - vcm)/0.4 V   | 0.008               | 0.063               | 0.043               | 0.05 at tt, 0.1       | dc3           |
-| Three-level deviation, 256 clocks               | 0.0013              | 0.0013              | 0.0039              | 0.02                  | dc3           |
-| Model against transistors, largest density difference | 0             | 0                   | 0.0039              | 0.01                  | dc3           |
-| Deviation at vcm +/- 0.14 V, 256 clocks         | 0.0000              | 0.0013              | 0.0000              | 0.02                  | range         |
-| Least distance from 0 or 1 at vcm +/- 0.14 V    | 0.148               | 0.059               | 0.203               | at least 0.02         | range         |
+| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V      | 0.246, 0.500, 0.746 | 0.188, 0.488, 0.797 | 0.301, 0.500, 0.711 |                       | dc3           |
+| Density error against 0.5 + (vin - vcm)/0.4 V   | 0.004               | 0.063               | 0.051               | 0.05 at tt, 0.1       | dc3           |
+| Three-level deviation, 256 clocks               | 0.0026              | 0.0026              | 0.0039              | 0.02                  | dc3           |
+| Model against transistors, largest density difference | 0.0039        | 0                   | 0.0078              | 0.01                  | dc3           |
+| Deviation at vcm +/- 0.14 V, 256 clocks         | 0.0026              | 0.0013              | 0.0013              | 0.02                  | range         |
+| Least distance from 0 or 1 at vcm +/- 0.14 V    | 0.148               | 0.059               | 0.207               | at least 0.02         | range         |
 | Input noise, 20 Hz to 10 kHz, .noise estimate   | 68.7 uVrms          | 58.3 uVrms          | 79.4 uVrms          | 40 uVrms              | noise         |
-| Peak SNDR in 10 kHz, model                      | 52.8 dB at -4 dBFS  | 53.7 dB at -6 dBFS  | 52.1 dB at -2.5 dBFS | at least 50 dB       | model         |
-| FVF phase margin, worst of three M2 currents    | 80.6 deg            | 80.8 deg            | 80.0 deg            | 45 deg                | fvf_loop      |
-| FVF crossover over the three M2 currents        | 0.61 to 1.04 MHz    | 0.64 to 1.23 MHz    | 0.56 to 0.75 MHz    |                       | fvf_loop      |
-| Supply power, test logic idle                   | 8.79 uW             | not run             | not run             | 12 uW at tt           | power         |
+| Peak SNDR in 10 kHz, model                      | 53.3 dB at -4 dBFS  | 53.7 dB at -5 dBFS  | 52.0 dB at -1.5 dBFS | at least 50 dB       | model         |
+| FVF phase margin, worst of three M2 currents    | 80.7 deg            | 80.9 deg            | 80.1 deg            | 45 deg                | fvf_loop      |
+| FVF crossover over the three M2 currents        | 0.60 to 1.04 MHz    | 0.63 to 1.22 MHz    | 0.56 to 0.75 MHz    |                       | fvf_loop      |
+| Supply power, test logic idle                   | 8.81 uW             | not run             | not run             | 12 uW at tt           | power         |
 | of which the idle controller                    | 0.39 uW             | not run             | not run             |                       | power         |
 | Bias-family headroom beyond Vdsat               | 0.18 V              | not run             | not run             |                       | power         |
-| Test-mode count of 256, sent on sout            | 191                 | 177                 | 200                 |                       | testmode      |
-| Test-mode count against the model               | 1                   | 1                   | 0                   | 6 counts              | testmode      |
-| Clocks to recover from 1.5 times full scale     | 20                  | 18                  | 22                  | 64                    | overload      |
+| Test-mode count of 256, sent on sout            | 190                 | 177                 | 201                 |                       | testmode      |
+| Test-mode count against the model               | 0                   | 1                   | 1                   | 6 counts              | testmode      |
+| Clocks to recover from 1.5 times full scale     | 19                  | 18                  | 22                  | 64                    | overload      |
 | Mirror slope error, full scale, both DAC states | 0.10 %              | 0.19 %              | 0.62 %              | 1.5 %                 | mirror        |
 | Mirror bend, share of the full-scale current    | 0.016 %             | 0.013 %             | 0.15 %              | 1 %                   | mirror        |
-| Same-sign charge per DAC transition             | 0.39 fC             | 0.13 fC             | 1.02 fC             | 2 fC                  | iref_dac_tran |
-| Charge beyond the ideal step, entering X        | 5.0 fC              | 4.8 fC              | 4.8 fC              | 10 fC                 | iref_dac_tran |
+| Same-sign charge per DAC transition             | 0.85 fC             | 0.31 fC             | 0.50 fC             | 2 fC                  | iref_dac_tran |
+| Charge beyond the ideal step, entering X        | 6.1 fC              | 5.8 fC              | 5.9 fC              | 10 fC                 | iref_dac_tran |
 | bit_q edges away from the falling clock edge    | 0                   | 0                   | 0                   | 0                     | timing        |
 | Flop slave closed before the comparator decides | 195.2 ns            | 195.3 ns            | 195.2 ns            | at least 5 ns         | timing        |
 | Comparator resolve time                         | 6.8 ns              | 26.2 ns             | 3.0 ns              | 100 ns                | comparator_tran |
@@ -171,15 +171,15 @@ each FVF's lag.
 
 | Figure                                          | tt_1v80_27          | ss_1v62_m20         | ff_1v98_85          | Limit                 | Bench           |
 |-------------------------------------------------|---------------------|---------------------|---------------------|-----------------------|-----------------|
-| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V      | 0.250, 0.492, 0.742 | 0.191, 0.492, 0.793 | 0.293, 0.504, 0.707 |                       | dc3_order2      |
+| Densities at vcm - 0.1 V, vcm, vcm + 0.1 V      | 0.250, 0.492, 0.742 | 0.191, 0.488, 0.793 | 0.293, 0.504, 0.711 |                       | dc3_order2      |
 | Density error against 0.5 + (vin - vcm)/0.4 V   | 0.008               | 0.059               | 0.043               | 0.1                   | dc3_order2      |
-| Three-level deviation, 256 clocks               | 0.0026              | 0.0000              | 0.0026              | 0.02                  | dc3_order2      |
-| Model against transistors, largest density difference | 0.0039        | 0.0039              | 0.0039              | 0.01                  | dc3_order2      |
-| Peak SNDR in 10 kHz, model                      | 62.4 dB at -4 dBFS  | 63.4 dB at -5 dBFS  | 57.6 dB at -5 dBFS  | at least 60 dB        | model           |
+| Three-level deviation, 256 clocks               | 0.0026              | 0.0026              | 0.0013              | 0.02                  | dc3_order2      |
+| Model against transistors, largest density difference | 0.0039        | 0                   | 0.0039              | 0.01                  | dc3_order2      |
+| Peak SNDR in 10 kHz, model                      | 61.5 dB at -5 dBFS  | 62.5 dB at -5 dBFS  | 57.4 dB at -6 dBFS  | at least 60 dB        | model           |
 | Largest stable amplitude, model                 | -0.5 dBFS           | -2 dBFS             | 0 dBFS              |                       | model           |
-| Supply power, test logic idle                   | 11.87 uW            | not run             | not run             | 12 uW at tt           | power           |
+| Supply power, test logic idle                   | 11.91 uW            | not run             | not run             | 12 uW at tt           | power           |
 | Clocks to recover from 1.5 times full scale     | 33                  | 30                  | 37                  | 128                   | overload_order2 |
-| Clocks to settle after order rises, falls       | 16, 0               | 18, 0               | 13, 0               | 128                   | mode_change     |
+| Clocks to settle after order rises, falls       | 15, 0               | 17, 0               | 2, 0                | 128                   | mode_change     |
 | Stage 2 FVF phase margin, worst of three M2_2 currents | 78.0 deg     | 78.3 deg            | 77.0 deg            | 45 deg                | fvf_loop_order2 |
 | Transfer gm_t at vref, inverting sense          | 1.21 uS             | 1.35 uS             | 1.07 uS             | 0.8 to 2.4 uS         | transfer        |
 | Transfer balance against vref                   | 2.1 mV              | 3.1 mV              | 4.6 mV              | +/- 30 mV             | transfer        |
@@ -187,7 +187,7 @@ each FVF's lag.
 | X2 margin beyond Vdsat at the extremes of M2_2  | 154 mV              | 142 mV              | 67 mV               | at least 30 mV        | mirror_order2   |
 
 The peak SNDR of the second-order mode misses the project's 60 dB at
-ff_1v98_85, with 57.6 dB at -5 dBFS. The input noise there (79 uVrms) allows
+ff_1v98_85, with 57.4 dB at -6 dBFS. The input noise there (79 uVrms) allows
 59.0 dB at -6 dBFS and 60.0 dB at -5 dBFS, and above that a second harmonic
 limits the SNDR. It comes from a slope of the mirror's integrator current
 that differs by 0.68 % between the two DAC states, not from the transfer's
@@ -205,26 +205,29 @@ dlygate4sd3_1 out of its hold repair, whose pfet_01v8_hvt bin leaked
 and 1.26).
 
 Over 8 fixed-seed mismatch samples at tt_1v80_27 (the same clean-clone
-`signoff run`) the density error of dc3 was at most 0.012 against the limit
-of 0.1, and the input offset had a mean of 1.4 mV and a sigma of 2.1 mV. The
+`signoff run`) the density error of dc3 was at most 0.035 against the limit
+of 0.1, and the input offset had a mean of 4.4 mV and a sigma of 5.2 mV.
+With the input stage and the DAC as schematics (the run of 8c5e346) the
+same samples read 0.012, 1.4 mV and 2.1 mV. The cause of the wider spread
+with the extracted blocks was not analysed. The
 samples skip the hold phase, so the model is compared with the transistors
-at the corners only. The five-level linearity at tt_1v80_27 read 0.0012
+at the corners only. The five-level linearity at tt_1v80_27 read 0.0014
 against 0.01, with 0 failed checks and 0 unknown outputs in the
 controller's Icarus benches and setup and hold slack of 9.14 ns and 0.11 ns
 from the flow, in the same run.
 
 Each block's shortest bench was also run at the crossings of the corners
-(`make crossings` on 2026-12-24, on the design as built, doc/crossings.rst):
+(`make crossings` on 2026-12-24, with the drawn input stage and DAC, doc/crossings.rst):
 slow and cold at 1.98 V, fast and hot at 1.62 V, and both with the resistor
 and capacitor corners swapped. Every row held. The same-sign DAC charge read
-1.28 fC at ff_1v98_85 with low resistance and capacitance, 1.12 fC at
-ff_1v98_85 and 1.62 V, and 0.31 fC at ss_1v62_m20 with high, and the first
+0.70 fC at ff_1v98_85 with low resistance and capacitance, 0.65 fC at
+ff_1v98_85 and 1.62 V, and 0.72 fC at ss_1v62_m20 with high, and the first
 of these is a row of bench/crossings.toml.
 
-The transistor sine runs (`make spectrum` on 2026-12-24, before the return
-plate moved to its own level) read an SNDR of 61.4 dB against the model's
-57.8 dB in the first-order mode and 70.2 dB against 76.7 dB in the
-second-order mode (doc/datasheet.rst section 6.2).
+The transistor sine runs (`make spectrum` on 2026-12-24, with the drawn
+input stage and DAC) read an SNDR of 58.2 dB against the model's 67.5 dB in
+the first-order mode and 68.6 dB against 72.6 dB in the second-order mode
+(doc/datasheet.rst section 6.2).
 
 The supply rejection and the sensor bias are listed in the following table,
 from the same clean-clone `signoff run`. The supply rejection is the ratio of the
@@ -335,18 +338,21 @@ coherent sine of 4096 clocks at -6 dBFS (5.6 kHz, bin 9) on transistors at
 tt_1v80_27 in each mode, after the discarded clocks, and the model's
 bitstream for the same input and length from the transistor run's state.
 Both come without input noise, because ngspice's devices are silent in
-transient. The results of `make spectrum`'s runs on 2026-12-23 on the design
-as built, with the vcm replica, are listed in the following table. The plot
-doc/plots/sine_runs.png is still that of the earlier design.
+transient. The results of `make spectrum`'s runs on 2026-12-24, with the
+drawn input stage and DAC, are listed in the following table, and
+doc/plots/sine_runs.png plots them.
 
 | Loop order | SNDR in 10 kHz, transistors | SNDR in 10 kHz, model | Ones density, transistors and model |
 |-----------:|----------------------------:|----------------------:|------------------------------------:|
-| 1          |                     61.7 dB |               57.8 dB |                      0.4959, 0.4956 |
-| 2          |                     69.8 dB |               73.3 dB |                      0.4959, 0.4959 |
+| 1          |                     58.2 dB |               67.5 dB |                      0.4959, 0.4961 |
+| 2          |                     68.6 dB |               72.6 dB |                      0.4959, 0.4956 |
 
-Before the vcm replica the same runs read 58.9 dB and 56.2 dB in the
-first-order mode and 72.8 dB and 72.4 dB in the second-order mode. The
-cause of that change was not analysed.
+Earlier runs of the same benches read 58.9 dB against 56.2 dB (before the
+vcm replica), 61.7 dB against 57.8 dB (with it) and 61.4 dB against 57.8 dB
+(before the return plate moved) in the first-order mode. Without input
+noise a first-order loop's in-band spectrum is set by its idle tones, which
+the two bitstreams do not share, and the 9.3 dB gap of the latest run was
+not analysed.
 
 The first-order SNDR fell from 55.4 dB to 52.7 dB at tt_1v80_27 when the
 model took each FVF's lag and the DAC return through node A, and is held by
@@ -426,11 +432,12 @@ supply power over its row (doc/failures.rst 1.45). bias_gen, stage2_bias,
 transfer, dac2 and order_switches are not drawn, and stand in signoff/pending.
 
 The drawn blocks are listed in the following table. Areas, wiring and rows
-come from the `signoff run` of each configuration.
+come from the `signoff run` of each configuration in `.ci/run` on a clean
+clone of 1c3172a, on the extracted layouts.
 
 | Block          | Area (um2) | Wiring (fF) | Matching                                                      | Row on the block alone                         | tt / ss / ff          | Limit      |
 |----------------|-----------:|------------:|---------------------------------------------------------------|------------------------------------------------|-----------------------|------------|
-| fvf_integrator | 3500       | see core    | M2 and M3 in one common-centroid column with dummies          | core_phase_margin (deg)                        | 75.1 to 79.7          | 45 min     |
+| fvf_integrator | 3500       | 257         | M2 and M3 in one common-centroid column with dummies          | core_phase_margin (deg)                        | 75.1 to 79.7          | 45 min     |
 | input_stage    | 8154       | 78.1        | input resistor and divider legs each in one array with dummy strips | leaf_input_flatness (%)                  | 0.046 / 0.262 / 0.020 | 1 max      |
 | iref_dac       | 3950       | 353         | four DAC units in one stack with dummies, the vpb strings beside them | leaf_same_sign (fC)                      | 3.14 / 2.99 / 3.13    | 3.4 max    |
 | comparator     | 582        | 75.9        | input and latch pairs interleaved, mirrored wiring with twists | comparator_leaf_decisions                      | 0 / 0 / 0             | 0 max      |
@@ -443,9 +450,23 @@ that the whole modulator's dac_same_sign row can absorb. The planted layout
 faults are a drain of the core's M7 on a_drive and a drain of the DAC unit
 MU4 on vdd, and LVS catches both.
 
-With the drawn DAC and input stage in the whole modulator, dac_same_sign
-rose from 0.39 fC to 0.85 fC at tt_1v80_27 and dac_glitch from 5.0 fC to
-6.1 fC, and the second-order supply power from 11.87 uW to 11.91 uW.
+With the drawn DAC and input stage in the whole modulator, the rows that
+moved by more than a tenth of their margin are listed in the following
+table. Both columns are `.ci/run` on a clean clone, of 8c5e346 with those
+blocks as schematics and of 1c3172a with their layouts. Every other row
+moved by less.
+
+| Row (limit)                            | Schematic, tt / ss / ff  | Extracted, tt / ss / ff  |
+|----------------------------------------|--------------------------|--------------------------|
+| dac_same_sign (2 fC)                   | 0.39 / 0.13 / 1.02 fC    | 0.85 / 0.31 / 0.50 fC    |
+| dac_glitch (10 fC)                     | 5.0 / 4.8 / 4.8 fC       | 6.1 / 5.8 / 5.9 fC       |
+| model_agreement (0.01)                 | 0 / 0 / 0.0039           | 0.0039 / 0 / 0.0078      |
+| function (0.1)                         | 0.008 / 0.063 / 0.043    | 0.004 / 0.063 / 0.051    |
+| power_order2 (12 uW, tt)               | 11.87 uW                 | 11.91 uW                 |
+
+The DAC rows take the drawn wiring on the tail and plate nodes
+(doc/failures.rst 1.43). A count of one at 256 clocks is 0.0039, so the
+model's agreement moved by one count at tt_1v80_27 and ff_1v98_85.
 
 ![fvf_integrator layout](doc/plots/fvf_integrator.png)
 
@@ -495,8 +516,11 @@ specification's limits that are never edited here. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
 
-On a clean clone with an empty HOME, `.ci/run` took 3212 s on 8 cores on
-2026-12-24 (the hensd spec check 2854 s, its planted faults 252 s). That is
-over the 30 minutes that CI aims at. The whole-modulator benches cost about
-0.5 s of ngspice a clock each, and no looser simulator setting kept the
-hold-phase figures (doc/failures.rst 1.37 and 1.38).
+On a clean clone of 1c3172a with an empty HOME, `.ci/run` took 3317 s on 8
+cores on 2026-12-24 (the hensd spec check 2770 s, its planted faults 290 s,
+and the configurations of the drawn core and leaves under a minute each).
+That is over the 30 minutes that CI aims at, and the item stands in
+signoff/pending. The whole-modulator benches cost about 0.58 s of ngspice a
+clock with eight runs side by side, and the clocks that the locked rows need
+alone take about 1,550 s of that time (doc/failures.rst 1.37, 1.38 and
+1.41).
