@@ -31,7 +31,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-# ---- drawn core ------------------------------------------------------------
+# ---- drawn leaves ----------------------------------------------------------
 
 LAYOUT  := build/layout/fvf_integrator.gds
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))

@@ -188,9 +188,9 @@ PNG_META  = {"Software": None}
 
 def netlist_label(cells):
     """What a run simulated: the blocks taken from their layouts, or schematic."""
-    drawn = [name for name in DRAWN_NAMES if name in EXTRACTED_ANY.findall(cells)]
-    others = [name for name in EXTRACTED_ANY.findall(cells) if name not in DRAWN_NAMES]
-    names = [DRAWN_NAMES[name] for name in drawn] + others
+    found = EXTRACTED_ANY.findall(cells)
+    names = ([label for name, label in DRAWN_NAMES.items() if name in found]
+             + [name for name in found if name not in DRAWN_NAMES])
     return "extracted " + ", ".join(names) if names else "schematic"
 
 
