@@ -438,7 +438,10 @@ modulator runs a -6 dBFS sine in bin 9 of 4096 counted clocks at
 tt_1v80_27, and the model runs the same input from the transistor run's
 state, with the loop parameters read in the same run. ngspice's devices
 are silent in transient, so the model runs without its input noise here.
-Both bitstreams are windowed and measured as in section 6.1. The results,
+Both bitstreams are windowed and measured as in section 6.1. On 4096 clocks
+the signal's lobe covers bins 5 to 13 of the 16 in the band, so these
+figures count bins 4 and 14 to 16 alone. They compare the model with the
+transistors and are not the SNDR of the band. The results,
 from ``make spectrum`` on 2026-12-24 with the drawn input stage and DAC,
 are listed in the following table. Without input noise a first-order
 loop's in-band spectrum is set by its idle tones, which the two bitstreams

@@ -419,3 +419,10 @@ extracted core from R13 on.
        second-order mode are in (doc/failures.rst 1.45).
      - power at tt_1v80_27 with the comparator's layout listed
      - open
+   * - R45
+     - The sine runs' SNDR was labelled as in 10 kHz, but on 4096 clocks it
+       counts bins 4 and 14 to 16 alone.
+     - minor
+     - The labels name those bins.
+     - make spectrum at tt_1v80_27
+     - closed

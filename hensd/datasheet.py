@@ -707,7 +707,7 @@ def sine_table(config, runs):
     problems.check()
     netlist = ", ".join(dict.fromkeys(sine.netlist for sine in sines.values()))
     rows = []
-    for label, unit, decimals, pick in (("SNDR in 10 kHz", "dB", 1, lambda sine: sine.sndr),
+    for label, unit, decimals, pick in (("SNDR over bins 4 and 14 to 16", "dB", 1, lambda sine: sine.sndr),
                                         ("Ones density", "-", 4, lambda sine: sine.density)):
         for index, source in enumerate(("transistors", "model")):
             rows.append([f"{label}, {source}", config.typical,

@@ -438,10 +438,11 @@ def test_sine_runs_known_answer(tmp_path, cases, config):
     assert second.transistors[15] - second.transistors[datasheet.SPECTRUM_BIN] == pytest.approx(-56, abs=1e-4)
 
     table = datasheet.sine_table(config, runs)
-    rows = {line[:27].strip(): line[27:].split() for line in table[3:-1]}
-    assert rows["SNDR in 10 kHz, transistors"] == ["tt_1v80_27", "50.0", "56.0", "dB", "spectrum", "extracted",
-                                                   "core"]
-    assert rows["SNDR in 10 kHz, model"] == ["tt_1v80_27", "60.0", "66.0", "dB", "spectrum", "model"]
+    width = table[0].index(" ")
+    rows = {line[:width].strip(): line[width:].split() for line in table[3:-1]}
+    assert rows["SNDR over bins 4 and 14 to 16, transistors"] == ["tt_1v80_27", "50.0", "56.0", "dB", "spectrum",
+                                                                  "extracted", "core"]
+    assert rows["SNDR over bins 4 and 14 to 16, model"] == ["tt_1v80_27", "60.0", "66.0", "dB", "spectrum", "model"]
     assert rows["Ones density, model"][1:3] == ["0.4998", "0.5005"]
 
 

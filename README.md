@@ -225,9 +225,9 @@ ff_1v98_85 and 1.62 V, and 0.72 fC at ss_1v62_m20 with high, and the first
 of these is a row of bench/crossings.toml.
 
 The transistor sine runs (`make spectrum` on 2026-12-24, with the drawn
-input stage and DAC) read an SNDR of 58.2 dB against the model's 67.5 dB in
-the first-order mode and 68.6 dB against 72.6 dB in the second-order mode
-(doc/datasheet.rst section 6.2).
+input stage and DAC) read an SNDR of 58.2 dB against the model's 67.5 dB
+over bins 4 and 14 to 16 of the band in the first-order mode and 68.6 dB
+against 72.6 dB in the second-order mode (doc/datasheet.rst section 6.2).
 
 The supply rejection and the sensor bias are listed in the following table,
 from the same clean-clone `signoff run`. The supply rejection is the ratio of the
@@ -342,10 +342,10 @@ transient. The results of `make spectrum`'s runs on 2026-12-24, with the
 drawn input stage and DAC, are listed in the following table, and
 doc/plots/sine_runs.png plots them.
 
-| Loop order | SNDR in 10 kHz, transistors | SNDR in 10 kHz, model | Ones density, transistors and model |
-|-----------:|----------------------------:|----------------------:|------------------------------------:|
-| 1          |                     58.2 dB |               67.5 dB |                      0.4959, 0.4961 |
-| 2          |                     68.6 dB |               72.6 dB |                      0.4959, 0.4956 |
+| Loop order | SNDR over bins 4 and 14 to 16, transistors | SNDR over bins 4 and 14 to 16, model | Ones density, transistors and model |
+|-----------:|-------------------------------------------:|-------------------------------------:|------------------------------------:|
+| 1          |                                    58.2 dB |                              67.5 dB |                      0.4959, 0.4961 |
+| 2          |                                    68.6 dB |                              72.6 dB |                      0.4959, 0.4956 |
 
 Earlier runs of the same benches read 58.9 dB against 56.2 dB (before the
 vcm replica), 61.7 dB against 57.8 dB (with it) and 61.4 dB against 57.8 dB
